@@ -1,0 +1,31 @@
+* offset.sp    Threshold-referred discriminator offset, slow ramps both ways
+
+.param lg=0 b0=0 b1=1 b2=1 b3=0 vthv=0.68
+
+* supply
+Vsup   vdd_s 0 {vdd}
+Rsup   vdd_s vdd 0.5
+
+* channel, code 6, no hit; vth starts 15 mV below vbl, ramps 30 mV up and back
+.include benches/include/channel.sp
+
+.control
+save v(vbl) v(out) v(vth) v(disc_out) v(vdd)
+set thr = 0.015
+source benches/include/threshold.ngs
+alter vramp pwl = [ 0 0 5u 0 65u 30m 125u 0 ]
+tran 20n 125u 0 20n
+
+* toggle points and the rest level of out against vbl
+source benches/include/toggle.ngs
+let offset = $offset * 1000
+let hysteresis = $hysteresis * 1000
+meas tran out_rest avg v(out) from=1u to=5u
+meas tran vbl_rest avg v(vbl) from=1u to=5u
+let baseline = (out_rest - vbl_rest) * 1000
+echo offset = $&offset
+echo hysteresis = $&hysteresis
+echo baseline = $&baseline
+.endc
+
+.end

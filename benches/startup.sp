@@ -1,0 +1,30 @@
+* startup.sp    Settling of biases, vdd_fe, vbl and out after a supply ramp
+
+.param lg=0 b0=0 b1=1 b2=1 b3=0 vthv=0.68
+
+* supply ramp 0 to vdd in 10 us
+Vsup   vdd_s 0 pwl(0 0 10u {vdd})
+Rsup   vdd_s vdd 0.5
+
+* channel, code 6, vth held at 0.68 V from the start
+.include benches/include/channel.sp
+
+.control
+save v(xdut.vdd_fe) v(vbl) v(out) v(xdut.ib_tia1) v(xdut.ib_tia2) v(xdut.ib_thbuf) v(xdut.ib_disc) v(vdd)
+tran 10n 50u 0 10n uic
+set st_band = 2m
+set st_final = 2u
+let su_worst = 0
+foreach node xdut.vdd_fe vbl out xdut.ib_tia1 xdut.ib_tia2 xdut.ib_thbuf xdut.ib_disc
+  let st_sig = v($node)
+  source benches/include/settle.ngs
+  echo $node settles at $settle_time s
+  if $settle_time > su_worst
+    let su_worst = $settle_time
+  end
+end
+let settle = su_worst * 1e6
+echo settle = $&settle
+.endc
+
+.end

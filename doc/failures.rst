@@ -1,0 +1,159 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst    Design failures met on the way, with cause and fix
+.. ------------------------------------------------------------------------------
+
+==========================
+straw_fe design failures
+==========================
+
+Each note gives the symptom, the cause and the fix. Figures name the run that
+made them. Scratch runs were plain ngspice decks with the kit models of the
+corner, outside the repository.
+
+1. TIA1 load in triode
+======================
+
+The first TIA1 drew 1.6 mA instead of 2.6 mA and its peak at pre was low. The
+PMOS cascode gate sat so high that the load device kept 0.1 V of Vds. The
+cascode gate reference got a larger source resistor (XR9), which puts 0.4 V
+across the load device and its degeneration.
+
+2. Load reference mismatch
+==========================
+
+With the load at 2.6 mA the reference diode of 2 um width drew the load
+12 % low, because narrow devices of the kit have a higher threshold. The
+reference diode now uses 2 um fingers as the load does (XM5 against XM3), and
+the load current was set with the source resistor of the reference (XR5).
+
+3. Bias noise in the input branch
+=================================
+
+A first chain run gave 12 fC of ENC (scratch, ideal second stage, tt). The
+contributions of the .noise run showed the cascode gate references on top,
+ahead of the input device: their noise moves the drain of the input device and
+of the load, and the shaper passes it above 1 MHz. Every bias gate of TIA1 now
+has an RC filter near 100 kHz (XR6, XR10, XR13 with MOS capacitors), which
+brought the scratch ENC to 1.3 fC.
+
+4. MOS capacitors on the wrong pin
+==================================
+
+The decoupling capacitors XC1 and XC2 of the rail and XC12 of TIA1 had the
+node on the drain pin and the gate on vss, so they were off transistors, not
+capacitors. The rail passed 43 of 50 mV peak to peak. The bias cell had copied
+XC12 into its replica. All were turned to gate on the node, source, drain and
+bulk on the reference.
+
+5. Threshold buffer systematic offset
+=====================================
+
+The five-transistor buffer first showed 4 to 8.5 mV between vthb and vth over
+the three corners (scratch, thbuf alone), because its gain was low and the
+mirror diode sat 0.3 V away from the output. A pair of L = 2 um and a mirror of
+8/4 um bring it to 1.1 to 1.7 mV.
+
+6. Trim search too slow
+=======================
+
+The pulse bench first took 5.7 minutes at tt. Each code of the trim was set
+with alterparam and reset, and each reset reloads the kit models. The pins are
+now changed with alter, which keeps the circuit, and the bench runs in 3.5
+minutes.
+
+7. Supply rejection of the local rail
+=====================================
+
+The psrr bench gives 10.0 to 16.4 mV of disturbance at the discriminator
+input against the specification's 2.5 mV, 10.8 mV at tt, and one false pulse
+at ff_hot (`signoff sim signoff/straw_fe.toml psrr`, schematic, tt, ss_cold
+and ff_hot). In a run that printed every node at tt, vdd_fe deviates by 28 to
+30 mV, out by 13 to 14 mV and vthb by 6 to 7.5 mV. The native follower of the
+rail has its gate at vdd and 0.12 V of drop, so it runs near triode and its
+drain conductance passes most of the square. Two attempts were made, both in
+scratch runs at tt:
+
+- Attempt 1, gate of the follower held 90 to 180 mV below vdd by a divider:
+  7.6 to 9.1 mV peak to peak at vdd_fe instead of 14 mV (rail alone, ideal
+  2.75 mA load), for 0.07 to 0.14 V more drop, which TIA1's load cannot spare
+  at ss_cold. Longer followers (L of 0.6 um and more) fall into another model
+  bin with 0.35 V of drop. Not taken.
+- Attempt 2, tail of thbuf held by a 5 pF MOS capacitor, pair bulk on the
+  tail: vthb ripple 7.5 to 5.7 mV, vth_f ripple 1.8 to 0.36 mV, disturbance
+  10.8 to 10.6 mV. Not taken, because the discriminator's input pair couples
+  its own tail ripple into both inputs and dominates.
+
+The rows stay open in signoff/pending. The rail needs either more drop with a
+load that fits in it, or rejection that does not rest on the follower's drain
+conductance.
+
+8. ENC and jitter of the first cut
+==================================
+
+The first noise run at tt gave 2.01 fC of ENC and 585 ps of jitter against
+2 fC and 400 ps (`signoff sim signoff/straw_fe.toml noise --corner tt`,
+schematic). The input device makes 65 % of the noise power at out, the second
+stage's mirror 12 %. Out carried 1.0 mV rms against a budget of 0.75 mV and
+the slope at the crossing was 1.7 mV/ns against a budget of 2.1 mV/ns. Three
+attempts were made, all in scratch copies of the cells with the noise bench at
+tt, high range:
+
+- Attempt 1, faster shaping. Cf 0.5 pF with 2 pF at pre, then shorter t2:
+  ENC 2.2 to 2.8 fC, jitter 574 to 599 ps. The slope rises as fast as the
+  noise, because the noise bandwidth follows the loops.
+- Attempt 2, less noise bandwidth. 8 pF at pre, or three times the second
+  stage's Miller capacitor, or both: ENC 1.58 to 1.81 fC, jitter 600 to 620 ps.
+  The noise falls but the slope falls with it.
+- Attempt 3, first stage of the discriminator limited near 40 MHz with
+  0.35 pF on each output: jitter 521 ps with no change of ENC. The slope behind
+  that stage is 5 % below its gain times the input slope, so the true figure
+  lies near 549 ps. The noise bench prints that ratio as slope_ratio_high.
+
+The cells carry attempt 2 (Miller capacitor) and attempt 3. The noise bench now
+gives ENC 1.73 fC at tt, 1.36 fC at ss_cold and 2.26 fC at ff_hot, and jitter
+532, 524 and 587 ps (`signoff sim signoff/straw_fe.toml noise --corner
+tt,ss_cold,ff_hot`). The jitter is bound by the input device's noise at
+2.6 mA, so the row stays open in signoff/pending until TIA1 gets more
+transconductance for its current or the power budget moves. ENC at ff_hot is
+higher because the shaping is faster there (Rf, Cf and C2 all shrink) and the
+temperature is 85 C. The share of each cause was not split further.
+
+9. Trim range at ss_cold
+========================
+
+With 18 fixed units the search ended at code 0 in both ranges at ss_cold, so
+the ideal code lay below the range (`signoff sim signoff/straw_fe.toml pulse
+--corner ss_cold`). Cold resistors and the loops of both TIAs move the optimum
+further than the sheet resistance alone. The fixed part is now 17 units and
+the code spans 0.71 to 1.33 of 100 kOhm. ss_cold trims at code 0 in the high
+range and 1 in the low range, tt at 7 and ff_hot at 14, so ss_cold still sits
+at the lower end.
+
+10. Bench faults
+================
+
+Four faults of the benches were found and mended before any figure was used.
+
+- The threshold ramp of the offset bench never ran. The ramp parameters of the
+  deck were overridden by defaults of the same names in the included channel
+  file. The ramp is now a waveform that the deck gives to its own source.
+- A stand-in train for the tests of train_check.ngs lost its doubled pulses.
+  ngspice evaluated `{doubled} == 3` in a B source as false with the parameter
+  at 3. The stand-ins compare with abs(x - 3) < 0.5.
+- B-source pulses of 20 ns were stepped over, because the default largest
+  time step is a fiftieth of the run. Every transient now gives its largest
+  step.
+- The train bench timed out after 30 minutes in the first whole sign-off run.
+  The measurement scripts indexed long vectors sample by sample, which costs
+  time in proportion to the square of the samples. They now cut windows and
+  use vector functions, and the train bench runs in about four minutes.
+
+11. Baseline spread under mismatch
+==================================
+
+The offset bench prints out less vbl at rest for each sample. Over its 30
+samples at tt the sigma is 5.9 mV, against the 3 mV design target of the plan,
+with vbl itself moving by 2.7 mV sigma (`signoff sim signoff/straw_fe.toml
+offset --corner tt`). It is not a row of the specification, but it eats into a
+10 mV threshold. The replica's mismatch against TIA1's input branch and the
+offset of TIA2 times (1 + R2/Rpz) dominate.

@@ -1,0 +1,126 @@
+* ------------------------------------------------------------------------------
+* bias.spice    Current reference, block sinks and vbl replica
+* ------------------------------------------------------------------------------
+
+.subckt bias vbl ib_tia1 ib_tia2 ib_thbuf ib_disc vdd_fe vdd vss
+
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+
+* constant-gm core
+XMN1  core_n   core_n   vss      vss  sky130_fd_pr__nfet_01v8     w=16 l=8     ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN2  core_p   core_n   core_s   vss  sky130_fd_pr__nfet_01v8     w=16 l=8 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRS   core_s   vss      vss           sky130_fd_pr__res_high_po   w=1.41 l=37.4                                   $ 8.6 kOhm, 10 uA at tt
+XMP1  core_n   core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=8     ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L = 8 holds the supply sensitivity near 6.5 %/V
+XMP2  core_p   core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=8     ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* start-up
+XMS1  kick     vss      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  $ weak pull-up
+XMS2  kick     core_n   vss      vss  sky130_fd_pr__nfet_01v8     w=1 l=1      ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMS3  core_p   kick     core_n   vss  sky130_fd_pr__nfet_01v8     w=1 l=1      ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* sink gate references
+XMP3  mirror_n core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=8     ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMC0  mirror_n casc_n   mirror_s vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMB0  mirror_s mirror_n vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP4  casc_n   core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=8     ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMCB  casc_n   casc_n   casc_s   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XRC   casc_s   vss      vss           sky130_fd_pr__res_high_po   w=1.41 l=108                                    $ lower sink devices at 0.25 V of Vds (tt)
+
+* sink gate filters
+XRG   mirror_n sink_n   vss           sky130_fd_pr__res_high_po   w=1.41 l=200                                    $ with XCG, cuts the sinks' vdd ripple 14 times at 50 MHz
+XCG   vss      sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=10 l=10 m=4 ad=2.9 as=2.9  pd=20.58 ps=20.58
+XRGC  casc_n   sink_c   vss           sky130_fd_pr__res_high_po   w=1.41 l=200
+XCC   vss      sink_c   vss      vss  sky130_fd_pr__nfet_01v8     w=10 l=10 m=4 ad=2.9 as=2.9  pd=20.58 ps=20.58
+
+* ------------------------------------------------------------------------------
+* Sinks
+* ------------------------------------------------------------------------------
+
+XMC1  ib_tia1  sink_c   s_tia1   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMB1  s_tia1   sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC2  ib_tia2  sink_c   s_tia2   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMB2  s_tia2   sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC3  ib_thbuf sink_c   s_thbuf  vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMB3  s_thbuf  sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC4  ib_disc  sink_c   s_disc   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMB4  s_disc   sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC5  ib_rep   sink_c   s_rep    vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMB5  s_rep    sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ------------------------------------------------------------------------------
+* Replica
+* ------------------------------------------------------------------------------
+* The input branch is tia1's at 1/16, same unit devices and fewer copies. Its
+* bias network is tia1's at full size, fed from its own sink, so the replica
+* sees the same gate voltages. Edit both cells together.
+
+* input branch
+XM1   casc     vbl_raw  vss      vss    sky130_fd_pr__nfet_01v8     w=10 l=0.5  nf=2 m=6  ad=1.45 as=2.9  pd=10.6 ps=21.2
+XM2   vbl_raw  vcnf     casc     vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 m=3  ad=1.45 as=2.9  pd=10.6 ps=21.2
+XR3   vdd_fe   lsrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=5
+XM3   ldrn     vpb      lsrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5  nf=5 m=13 ad=2.32 as=2.9  pd=13.2 ps=16.8
+XM4   vbl_raw  vcpf     ldrn     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 m=3  ad=1.45 as=2.9  pd=10.6 ps=21.2
+
+* load reference
+XR5   vdd_fe   dsrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=64
+XM5   ib_rep   ib_rep   dsrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
+XR6   ib_rep   vpb      vss             sky130_fd_pr__res_high_po   w=1.41 l=500
+XC6   vdd_fe   vpb      vdd_fe   vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* NMOS reference
+XR7   vdd_fe   msrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=64
+XM7   nref     ib_rep   msrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
+XM8   nref     nref     vss      vss    sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* PMOS cascode gate
+XR9   vdd_fe   csrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=200
+XM9   vcp      vcp      csrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XM10  vcp      nref     vss      vss    sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
+XR10  vcp      vcpf     vss             sky130_fd_pr__res_high_po   w=1.41 l=500
+XC10  vdd_fe   vcpf     vdd_fe   vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* NMOS cascode gate
+XR11  vdd_fe   msrc2    vss             sky130_fd_pr__res_high_po   w=1.41 l=64
+XM11  vcn      ib_rep   msrc2    vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
+XM12  vcn      vcn      nsrc     vss    sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XR12  nsrc     vss      vss             sky130_fd_pr__res_high_po   w=1.41 l=120
+XR13  vcn      vcnf     vss             sky130_fd_pr__res_high_po   w=1.41 l=500
+XC12  vss      vcnf     vss      vss    sky130_fd_pr__nfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* ------------------------------------------------------------------------------
+* vbl filter
+* ------------------------------------------------------------------------------
+
+* 150 kOhm and 6 pF
+XRF1  vbl_raw  rf1      vss  sky130_fd_pr__res_high_po  w=1.41 l=163
+XRF2  rf1      rf2      vss  sky130_fd_pr__res_high_po  w=1.41 l=163
+XRF3  rf2      rf3      vss  sky130_fd_pr__res_high_po  w=1.41 l=163
+XRF4  rf3      vbl      vss  sky130_fd_pr__res_high_po  w=1.41 l=163
+XCF   vbl      vss           sky130_fd_pr__cap_mim_m3_1 w=55 l=55                                                  $ corner 167 kHz at tt, 135 to 211 kHz at the corners
+
+* bypass
+XSW   vbl_raw  bypass   vbl      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15   ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* ------------------------------------------------------------------------------
+* Settle timer
+* ------------------------------------------------------------------------------
+* A copy of the reference current charges delay, which is held at vss while
+* kick is high. At the trip XMF pulls delay to vdd, which sharpens the edge
+* and leaves the timer without static current.
+
+XMP5  delay    core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4      ad=0.29 as=0.29 pd=2.58  ps=2.58
+XCD   delay    vss           sky130_fd_pr__cap_mim_m3_1 w=48 l=48                                                  $ bypass opens 2 to 8 us after the core starts
+XMR   delay    kick     vss      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.5    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMF   delay    hold     vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
+
+* drivers
+XI1N  hold     delay    vss      vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI1P  hold     delay    vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=1    ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI2N  hold_b   hold     vss      vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2P  hold_b   hold     vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI3N  bypass   hold_b   vss      vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI3P  bypass   hold_b   vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+.ends bias

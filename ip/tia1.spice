@@ -1,0 +1,212 @@
+* ------------------------------------------------------------------------------
+* tia1.spice    Low-noise input TIA with gain ranges and pole-zero
+* ------------------------------------------------------------------------------
+* Unit resistor: res_high_po w=1.41 l=16.7, about 4.12 kOhm at tt.
+* Unit capacitor: cap_mim_m3_1 7.07 x 7.07 um, about 0.1 pF.
+
+.subckt tia1 in pre pzo ibias low_gain pz0 pz1 pz2 pz3 vdd_fe vdd vss
+
+* ------------------------------------------------------------------------------
+* Input branch
+* ------------------------------------------------------------------------------
+
+* input device and cascode
+XM1   casc  in    vss   vss    sky130_fd_pr__nfet_01v8     w=10 l=0.5  nf=2 m=96  ad=1.45 as=2.9  pd=10.6 ps=21.2 $ 2.6 mA, gm near 40 mS for 0.6 nV/rtHz
+XM2   pre   vcnf  casc  vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 m=48  ad=1.45 as=2.9  pd=10.6 ps=21.2 $ short L keeps the casc pole far above the loop
+
+* degenerated cascoded load
+XR3   vdd_fe lsrc vss          sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=80                                      $ 51 Ohm, 0.13 V, load noise near 4kT/Rs
+XM3   ldrn  vpb   lsrc  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5  nf=5 m=208 ad=2.32 as=2.9  pd=13.2 ps=16.8 $ 2 um fingers as in the reference device
+XM4   pre   vcpf  ldrn  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 m=48  ad=1.45 as=2.9  pd=10.6 ps=21.2
+
+* compensation at pre
+XCL   pre   vss   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=40 $ GBW near 1.3 GHz, limits the noise bandwidth of the loop
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+* Every bias gate is filtered near 100 kHz. Bias noise would otherwise reach the
+* input through gds of M1 and M3, and the shaper passes it undivided above 1 MHz.
+
+* load reference, 1/260 of the load
+XR5   vdd_fe dsrc vss          sky130_fd_pr__res_high_po   w=1.41 l=64                                             $ matches the load's source drop
+XM5   ibias ibias dsrc  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
+XR6   ibias vpb   vss          sky130_fd_pr__res_high_po   w=1.41 l=500
+XC6   vdd_fe vpb  vdd_fe vdd_fe sky130_fd_pr__pfet_01v8    w=20 l=20 m=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* NMOS reference
+XR7   vdd_fe msrc vss          sky130_fd_pr__res_high_po   w=1.41 l=64
+XM7   nref  ibias msrc  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
+XM8   nref  nref  vss   vss    sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* PMOS cascode gate
+XR9   vdd_fe csrc vss          sky130_fd_pr__res_high_po   w=1.41 l=200                                            $ 0.4 V keeps M3 out of triode
+XM9   vcp   vcp   csrc  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XM10  vcp   nref  vss   vss    sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
+XR10  vcp   vcpf  vss          sky130_fd_pr__res_high_po   w=1.41 l=500
+XC10  vdd_fe vcpf vdd_fe vdd_fe sky130_fd_pr__pfet_01v8    w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* NMOS cascode gate
+XR11  vdd_fe msrc2 vss         sky130_fd_pr__res_high_po   w=1.41 l=64
+XM11  vcn   ibias msrc2 vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
+XM12  vcn   vcn   nsrc  vss    sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XR12  nsrc  vss   vss          sky130_fd_pr__res_high_po   w=1.41 l=120                                            $ sets M1 at about 0.27 V of Vds
+XR13  vcn   vcnf  vss          sky130_fd_pr__res_high_po   w=1.41 l=500
+XC12  vss   vcnf  vss   vss    sky130_fd_pr__nfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* ------------------------------------------------------------------------------
+* Feedback
+* ------------------------------------------------------------------------------
+
+* high range, Rf of 10 units
+XRF1  in    rf1   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRF2  rf1   rf2   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRF3  rf2   rf3   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRF4  rf3   rf4   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRF5  rf4   rf5   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRF6  rf5   rf6   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRF7  rf6   rf7   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRF8  rf7   rf8   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRF9  rf8   rf9   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRF10 rf9   pre   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCF   pre   in    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=7 $ Rf Cf near 29 ns, damping above 0.75 at ff_hot
+
+* low range, 15 units and 5 capacitor units switched in parallel
+XRL1  in    rl1   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL2  rl1   rl2   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL3  rl2   rl3   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL4  rl3   rl4   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL5  rl4   rl5   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL6  rl5   rl6   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL7  rl6   rl7   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL8  rl7   rl8   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL9  rl8   rl9   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL10 rl9   rl10  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL11 rl10  rl11  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL12 rl11  rl12  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL13 rl12  rl13  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL14 rl13  rl14  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL15 rl14  lowf  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCFL  lowf  in    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=5
+* The switch sits on the pre side, so the open branch hangs on `in` through
+* its own capacitors only.
+XSL   lowf  low_on  pre   vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XSLP  lowf  low_off pre   vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+
+* ------------------------------------------------------------------------------
+* Pole-zero network
+* ------------------------------------------------------------------------------
+* Rpz is 17 fixed units plus 1, 2, 4 and 8 switched units, so the code spans
+* 0.71 to 1.33 of 100 kOhm in 16 steps of 4.1 %. A segment is bypassed while
+* its bit is 0. Code 7 trims at tt. One fixed unit fewer than 0.75 keeps
+* ss_cold, which trims lowest, off the end of the range.
+
+XCPZ  pre   pzo   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=10
+
+* fixed part
+XRP1  pre   rp1   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP2  rp1   rp2   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP3  rp2   rp3   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP4  rp3   rp4   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP5  rp4   rp5   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP6  rp5   rp6   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP7  rp6   rp7   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP8  rp7   rp8   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP9  rp8   rp9   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP10 rp9   rp10  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP11 rp10  rp11  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP12 rp11  rp12  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP13 rp12  rp13  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP14 rp13  rp14  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP15 rp14  rp15  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP16 rp15  rp16  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP17 rp16  seg0  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+
+* bit 0, one unit
+XRS0A seg0  seg1  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XS0N  seg0  pz0_b seg1  vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XS0P  seg0  pz0_t seg1  vdd_fe    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+
+* bit 1, two units
+XRS1A seg1  s1a   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRS1B s1a   seg2  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XS1N  seg1  pz1_b seg2  vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XS1P  seg1  pz1_t seg2  vdd_fe    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+
+* bit 2, four units
+XRS2A seg2  s2a   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRS2B s2a   s2b   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRS2C s2b   s2c   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRS2D s2c   seg3  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XS2N  seg2  pz2_b seg3  vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XS2P  seg2  pz2_t seg3  vdd_fe    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+
+* bit 3, eight units
+XRS3A seg3  s3a   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRS3B s3a   s3b   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRS3C s3b   s3c   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRS3D s3c   s3d   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRS3E s3d   s3e   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRS3F s3e   s3f   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRS3G s3f   s3g   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRS3H s3g   pzo   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XS3N  seg3  pz3_b pzo   vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XS3P  seg3  pz3_t pzo   vdd_fe    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+
+* ------------------------------------------------------------------------------
+* Switch drivers
+* ------------------------------------------------------------------------------
+* The pin is received on vdd, then two inverters on vdd_fe drive the switch
+* gates. A gate driven from vdd would couple supply ripple into the string
+* through its channel capacitance, about 3 mV at out for the psrr square.
+* _n is the received pin inverted, _t the pin again and _b its inverse.
+
+* low_gain
+XIL1N low_n    low_gain vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIL1P low_n    low_gain vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIL2N low_on   low_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIL2P low_on   low_n    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIL3N low_off  low_on   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIL3P low_off  low_on   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pz0
+XI01N pz0_n    pz0      vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI01P pz0_n    pz0      vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI02N pz0_t    pz0_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI02P pz0_t    pz0_n    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI03N pz0_b    pz0_t    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI03P pz0_b    pz0_t    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pz1
+XI11N pz1_n    pz1      vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI11P pz1_n    pz1      vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI12N pz1_t    pz1_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI12P pz1_t    pz1_n    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI13N pz1_b    pz1_t    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI13P pz1_b    pz1_t    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pz2
+XI21N pz2_n    pz2      vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI21P pz2_n    pz2      vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI22N pz2_t    pz2_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI22P pz2_t    pz2_n    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI23N pz2_b    pz2_t    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI23P pz2_b    pz2_t    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pz3
+XI31N pz3_n    pz3      vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI31P pz3_n    pz3      vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI32N pz3_t    pz3_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI32P pz3_t    pz3_n    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI33N pz3_b    pz3_t    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI33P pz3_b    pz3_t    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+CWIN  in    vss 200f $ estimate, input pad route
+CWPRE pre   vss 100f $ estimate
+CWPZO pzo   vss 50f  $ estimate
+
+.ends tia1

@@ -1,0 +1,285 @@
+# ------------------------------------------------------------------------------
+# test_measure.py    Known-answer tests of the bench measurement scripts
+# ------------------------------------------------------------------------------
+
+import math
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+
+
+def run_case(name, tmp_path, params=None, replace=None):
+    """Run one case deck from the project root and return (exit code, figures)."""
+    lines = (CASES / name).read_text().splitlines(keepends=True)
+    for key, value in (params or {}).items():
+        hits = 0
+        for index, line in enumerate(lines):
+            if line.startswith(".param"):
+                lines[index], count = re.subn(rf"\b{key}=\S+", f"{key}={value}", line)
+                hits += count
+        assert hits == 1, f"no single parameter {key} in {name}"
+    deck = "".join(lines)
+    for old, new in (replace or []):
+        assert old in deck, f"no line {old!r} in {name}"
+        deck = deck.replace(old, new)
+    path = tmp_path / name
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, capture_output=True,
+                            text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result.returncode, figures
+
+
+def alpha(t, start, amplitude, width=30e-9):
+    if t <= start:
+        return 0.0
+    x = (t - start) / width
+    return amplitude * x * math.exp(1 - x)
+
+
+# ------------------------------------------------------------------------------
+# hit.ngs
+# ------------------------------------------------------------------------------
+
+def test_hit_known_pulse(tmp_path):
+    code, fig = run_case("hit_shape.sp", tmp_path)
+    assert code == 0
+    assert fig["amp"] == pytest.approx(0.05, rel=2e-3)
+    assert fig["tpk"] == pytest.approx(230e-9, abs=0.5e-9)
+    assert fig["base"] == pytest.approx(0.7, abs=1e-6)
+
+    # late point and tail mean of the same waveform, tail step included
+    late = -alpha(430e-9, 200e-9, 0.05) - 1e-3
+    assert fig["late"] == pytest.approx(late, rel=0.02)
+    steps = 2000
+    window = [380e-9 + 250e-9 * k / steps for k in range(steps + 1)]
+    tail = sum(-alpha(t, 200e-9, 0.05) - 1e-3 for t in window) / len(window)
+    assert fig["tail"] == pytest.approx(tail, rel=0.02)
+    assert fig["tail"] < 0 and fig["late"] < 0
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.05), (0.05, 0.03)])
+def test_hit_takes_larger_pulse_in_either_order(tmp_path, first, second):
+    code, fig = run_case("hit_shape.sp", tmp_path,
+                         params={"a1": first, "a2": second, "t2": "470n", "tailstep": 0})
+    assert code == 0
+    assert fig["amp"] == pytest.approx(0.05, rel=2e-3)
+    peak = 230e-9 if first > second else 500e-9
+    assert fig["tpk"] == pytest.approx(peak, abs=1e-9)
+
+
+def test_hit_fails_without_hit_time(tmp_path):
+    code, fig = run_case("hit_shape.sp", tmp_path, replace=[("set hit_time = 200n\n", "")])
+    assert code != 0
+    assert "amp" not in fig
+
+
+def test_hit_fails_on_short_transient(tmp_path):
+    code, fig = run_case("hit_shape.sp", tmp_path,
+                         replace=[("tran 0.5n 1100n", "tran 0.5n 900n")])
+    assert code != 0
+    assert "amp" not in fig
+
+
+# ------------------------------------------------------------------------------
+# edges.ngs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pulses", [1, 3, 7])
+def test_edges_counts_pulses(tmp_path, pulses):
+    code, fig = run_case("edges_train.sp", tmp_path, params={"n": pulses})
+    assert code == 0
+    assert fig["pulses"] == pulses
+
+
+def test_edges_counts_pulse_high_at_window_start(tmp_path):
+    code, fig = run_case("edges_train.sp", tmp_path, params={"first": "90n", "n": 2})
+    assert code == 0
+    assert fig["pulses"] == 2
+
+
+def test_edges_fails_on_window_past_transient(tmp_path):
+    code, fig = run_case("edges_train.sp", tmp_path,
+                         replace=[("set edge_to = 1000n", "set edge_to = 2000n")])
+    assert code != 0
+    assert "pulses" not in fig
+
+
+# ------------------------------------------------------------------------------
+# pz_search.ngs and pz_apply.ngs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ideal, best", [(6.3, 6), (6.7, 7), (-2, 0), (20, 15), (0.4, 0), (14.6, 15)])
+def test_pz_search_finds_nearest_code(tmp_path, ideal, best):
+    code, fig = run_case("pz_fake.sp", tmp_path, params={"ideal": ideal})
+    assert code == 0
+    assert fig["code"] == best
+
+
+def test_pz_search_fails_without_supply(tmp_path):
+    code, fig = run_case("pz_fake.sp", tmp_path, replace=[("set supply = 1.8\n", "")])
+    assert code != 0
+    assert "code" not in fig
+
+
+# ------------------------------------------------------------------------------
+# threshold.ngs
+# ------------------------------------------------------------------------------
+
+def test_threshold_sits_below_vbl(tmp_path):
+    code, fig = run_case("vbl_fake.sp", tmp_path, params={"vblv": 0.65})
+    assert code == 0
+    assert fig["vth"] == pytest.approx(0.63, abs=1e-6)
+    assert fig["supply"] == pytest.approx(1.8)
+
+
+def test_threshold_fails_on_low_vbl(tmp_path):
+    code, fig = run_case("vbl_fake.sp", tmp_path, params={"vblv": 0.1})
+    assert code != 0
+    assert "vth" not in fig
+
+
+# ------------------------------------------------------------------------------
+# overshoot.ngs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("size", ["10m", "-10m"])
+@pytest.mark.parametrize("zeta", [0.5, 0.8])
+def test_overshoot_of_second_order_step(tmp_path, size, zeta):
+    code, fig = run_case("step_response.sp", tmp_path, params={"dv": size, "zeta": zeta})
+    assert code == 0
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+    assert fig["overshoot"] == pytest.approx(expected, rel=0.01)
+
+
+def test_overshoot_zero_for_first_order_step(tmp_path):
+    code, fig = run_case("step_response.sp", tmp_path, params={"zeta": 0})
+    assert code == 0
+    assert fig["overshoot"] == pytest.approx(0, abs=1e-6)
+
+
+def test_overshoot_fails_without_step(tmp_path):
+    code, fig = run_case("step_response.sp", tmp_path, params={"dv": 0})
+    assert code != 0
+    assert "overshoot" not in fig
+
+
+# ------------------------------------------------------------------------------
+# settle.ngs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("start, end", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("tau", ["1u", "2u"])
+def test_settle_of_exponential(tmp_path, start, end, tau):
+    code, fig = run_case("settling.sp", tmp_path, params={"v0": start, "v1": end, "tau": tau})
+    assert code == 0
+    tau_s = float(tau[:-1]) * 1e-6
+    assert fig["settle_time"] == pytest.approx(tau_s * math.log(1 / 2e-3), rel=0.01)
+
+
+def test_settle_fails_without_band(tmp_path):
+    code, fig = run_case("settling.sp", tmp_path, replace=[("set st_band = 2m\n", "")])
+    assert code != 0
+    assert "settle_time" not in fig
+
+
+# ------------------------------------------------------------------------------
+# deviation.ngs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("up, down", [("2m", "-5m"), ("5m", "-2m"), ("3m", "-3m")])
+def test_deviation_takes_larger_side(tmp_path, up, down):
+    code, fig = run_case("ripple.sp", tmp_path, params={"up": up, "down": down})
+    assert code == 0
+    expected = max(abs(float(up[:-1])), abs(float(down[:-1]))) * 1e-3
+    assert fig["deviation"] == pytest.approx(expected, rel=0.01)
+
+
+def test_deviation_fails_on_window_past_transient(tmp_path):
+    code, fig = run_case("ripple.sp", tmp_path, replace=[("set dv_to = 2u", "set dv_to = 3u")])
+    assert code != 0
+    assert "deviation" not in fig
+
+
+# ------------------------------------------------------------------------------
+# slope.ngs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rate", [2e6, 5e6])
+def test_slope_at_rising_crossing(tmp_path, rate):
+    code, fig = run_case("crossing.sp", tmp_path, params={"rate": rate})
+    assert code == 0
+    assert fig["slope"] == pytest.approx(rate, rel=1e-3)
+    assert fig["cross_time"] == pytest.approx(300e-9, abs=0.1e-9)
+
+
+def test_slope_fails_without_crossing(tmp_path):
+    code, fig = run_case("crossing.sp", tmp_path, params={"rate": -2e6})
+    assert code != 0
+    assert "slope" not in fig
+
+
+# ------------------------------------------------------------------------------
+# train_check.ngs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lost, doubled, off, errors", [
+    (-1, -1, -1, 0),
+    (2, -1, -1, 1),
+    (-1, 3, -1, 1),
+    (-1, -1, 4, 1),
+    (0, 1, 2, 3),
+    (4, 0, 3, 3),
+])
+def test_train_check_counts_errors(tmp_path, lost, doubled, off, errors):
+    code, fig = run_case("train_fake.sp", tmp_path,
+                         params={"lost": lost, "doubled": doubled, "off": off})
+    assert code == 0
+    assert fig["errors"] == errors
+
+
+def test_train_check_fails_without_reference(tmp_path):
+    code, fig = run_case("train_fake.sp", tmp_path, replace=[("set amp100 = 0.05\n", "")])
+    assert code != 0
+    assert "errors" not in fig
+
+
+# ------------------------------------------------------------------------------
+# toggle.ngs
+# ------------------------------------------------------------------------------
+
+def vth_less_out(t):
+    # the ramp of toggle_fake.sp
+    if t <= 5e-6:
+        vth = 0.69
+    elif t <= 65e-6:
+        vth = 0.69 + 0.03 * (t - 5e-6) / 60e-6
+    else:
+        vth = 0.72 - 0.03 * (t - 65e-6) / 60e-6
+    return vth - 0.7
+
+
+@pytest.mark.parametrize("t_on, t_off", [(40e-6, 90e-6), (30e-6, 110e-6)])
+def test_toggle_points(tmp_path, t_on, t_off):
+    code, fig = run_case("toggle_fake.sp", tmp_path, params={"t_on": t_on, "t_off": t_off})
+    assert code == 0
+    on = vth_less_out(t_on + 5e-9)
+    off = vth_less_out(t_off + 5e-9)
+    assert fig["offset"] == pytest.approx((on + off) / 2, abs=2e-6)
+    assert fig["hysteresis"] == pytest.approx(on - off, abs=2e-6)
+
+
+def test_toggle_fails_without_fall(tmp_path):
+    code, fig = run_case("toggle_fake.sp", tmp_path, params={"t_off": "200u"})
+    assert code != 0
+    assert "offset" not in fig
