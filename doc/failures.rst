@@ -61,31 +61,33 @@ with alterparam and reset, and each reset reloads the kit models. The pins are
 now changed with alter, which keeps the circuit, and the bench runs in 3.5
 minutes.
 
-7. Supply rejection of the local rail
-=====================================
+7. Supply rejection
+===================
 
-The psrr bench gives 10.0 to 16.4 mV of disturbance at the discriminator
+The first psrr runs gave 10.0 to 16.4 mV of disturbance at the discriminator
 input against the specification's 2.5 mV, 10.8 mV at tt, and one false pulse
 at ff_hot (`signoff sim signoff/straw_fe.toml psrr`, schematic, tt, ss_cold
-and ff_hot). In a run that printed every node at tt, vdd_fe deviates by 28 to
-30 mV, out by 13 to 14 mV and vthb by 6 to 7.5 mV. The native follower of the
-rail has its gate at vdd and 0.12 V of drop, so it runs near triode and its
-drain conductance passes most of the square. Two attempts were made, both in
-scratch runs at tt:
+and ff_hot). In a run that printed every node at tt, vdd_fe deviated by 28 to
+30 mV, out by 13 to 14 mV and vthb by 6 to 7.5 mV. Three attempts were made:
 
-- Attempt 1, gate of the follower held 90 to 180 mV below vdd by a divider:
-  7.6 to 9.1 mV peak to peak at vdd_fe instead of 14 mV (rail alone, ideal
-  2.75 mA load), for 0.07 to 0.14 V more drop, which TIA1's load cannot spare
-  at ss_cold. Longer followers (L of 0.6 um and more) fall into another model
-  bin with 0.35 V of drop. Not taken.
-- Attempt 2, tail of thbuf held by a 5 pF MOS capacitor, pair bulk on the
-  tail: vthb ripple 7.5 to 5.7 mV, vth_f ripple 1.8 to 0.36 mV, disturbance
-  10.8 to 10.6 mV. Not taken, because the discriminator's input pair couples
-  its own tail ripple into both inputs and dominates.
+- Attempt 1, gate of the rail's follower held 90 to 180 mV below vdd by a
+  divider (scratch, rail alone with an ideal 2.75 mA load, tt): 7.6 to
+  9.1 mV peak to peak at vdd_fe instead of 14 mV, for 0.07 to 0.14 V more
+  drop, which TIA1's load cannot spare at ss_cold. Longer followers (L of
+  0.6 um and more) fall into another model bin with 0.35 V of drop. Not taken.
+- Attempt 2, tail of thbuf held by a 5 pF MOS capacitor with the pair's bulk
+  on the tail (scratch, tt): vthb ripple 7.5 to 5.7 mV, disturbance 10.8 to
+  10.6 mV. Not taken.
+- Attempt 3, bulk of the discriminator's input pair moved from vdd to its
+  tail. The square reached both inputs through the well of that pair. The
+  psrr bench now gives 5.4 mV at tt and 4.5 to 9.7 mV over the corners, with no
+  false pulse (`signoff sim signoff/straw_fe.toml pulse psrr noise step
+  --corner tt,ss_cold,ff_hot`). Taken.
 
-The rows stay open in signoff/pending. The rail needs either more drop with a
-load that fits in it, or rejection that does not rest on the follower's drain
-conductance.
+What is left comes mostly through the rail. Its native follower has its gate
+at vdd, so Vds equals Vgs, and with a native threshold below zero it is in
+triode at every corner, which gives about 9 dB of rejection at tt instead of
+the plan's 30 dB. The row stays open in signoff/pending.
 
 8. ENC and jitter of the first cut
 ==================================
@@ -110,9 +112,9 @@ tt, high range:
   lies near 549 ps. The noise bench prints that ratio as slope_ratio_high.
 
 The cells carry attempt 2 (Miller capacitor) and attempt 3. The noise bench now
-gives ENC 1.73 fC at tt, 1.36 fC at ss_cold and 2.26 fC at ff_hot, and jitter
-532, 524 and 587 ps (`signoff sim signoff/straw_fe.toml noise --corner
-tt,ss_cold,ff_hot`). The jitter is bound by the input device's noise at
+gives ENC 1.74 fC at tt, 1.36 fC at ss_cold and 2.27 fC at ff_hot, and jitter
+536, 527 and 589 ps (`signoff sim signoff/straw_fe.toml pulse psrr noise step
+--corner tt,ss_cold,ff_hot`). The jitter is bound by the input device's noise at
 2.6 mA, so the row stays open in signoff/pending until TIA1 gets more
 transconductance for its current or the power budget moves. ENC at ff_hot is
 higher because the shaping is faster there (Rf, Cf and C2 all shrink) and the
@@ -121,13 +123,13 @@ temperature is 85 C. The share of each cause was not split further.
 9. Trim range at ss_cold
 ========================
 
-With 18 fixed units the search ended at code 0 in both ranges at ss_cold, so
-the ideal code lay below the range (`signoff sim signoff/straw_fe.toml pulse
---corner ss_cold`). Cold resistors and the loops of both TIAs move the optimum
-further than the sheet resistance alone. The fixed part is now 17 units and
-the code spans 0.71 to 1.33 of 100 kOhm. ss_cold trims at code 0 in the high
-range and 1 in the low range, tt at 7 and ff_hot at 14, so ss_cold still sits
-at the lower end.
+With 18 fixed units the search ended at code 0 in both ranges at ss_cold
+(`signoff sim signoff/straw_fe.toml pulse --corner ss_cold`). The fixed part
+was cut to 17 units, which moved ss_cold to codes 0 and 1 only. The cause was
+the switch resistance of note 12, which added about 3.6 units at code 0. With
+the switches driven from the full supply, the string is back at 18 fixed
+units, and the trim lands at code 2 at ss_cold, 6 at tt and 13 at ff_hot in
+both ranges.
 
 10. Bench faults
 ================
@@ -152,8 +154,19 @@ Four faults of the benches were found and mended before any figure was used.
 ==================================
 
 The offset bench prints out less vbl at rest for each sample. Over its 30
-samples at tt the sigma is 5.9 mV, against the 3 mV design target of the plan,
+samples at tt the sigma is 5.8 mV, against the 3 mV design target of the plan,
 with vbl itself moving by 2.7 mV sigma (`signoff sim signoff/straw_fe.toml
 offset --corner tt`). It is not a row of the specification, but it eats into a
 10 mV threshold. The replica's mismatch against TIA1's input branch and the
 offset of TIA2 times (1 + R2/Rpz) dominate.
+
+12. Switch resistance at ss_cold
+================================
+
+The switch gates of TIA1 were first driven from vdd_fe to keep the supply
+square out of the string. At ss_cold vdd_fe is 1.51 V, and a transmission gate
+at 0.73 V then has 5.5 to 6.5 kOhm against a unit of 4.7 kOhm, so code 0 added
+3.6 units and the low_gain switch added a resistance that moved with the
+signal. This was found by the review of the changes (finding C5 of the design
+review). The drivers now run from vdd_sw, vdd through 50 kOhm with 10 pF,
+which gives the gates the full supply without its ripple.

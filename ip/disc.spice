@@ -11,8 +11,8 @@ XMt2   tail2    ibias    vdd      vdd  sky130_fd_pr__pfet_01v8     w=100   l=1  
 XMcb   vdd      ibias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=20    l=5    nf=1   ad=5.8    as=5.8    pd=40.58  ps=40.58  $ about 0.8 pF to vdd
 
 * input stage
-XM1    first_n  inp      tail     vdd  sky130_fd_pr__pfet_01v8_lvt w=180   l=1    nf=18  ad=26.1   as=29     pd=185.2  ps=205.8  $ 180 um2 each, area set by lvt mismatch
-XM2    first_p  inn      tail     vdd  sky130_fd_pr__pfet_01v8_lvt w=180   l=1    nf=18  ad=26.1   as=29     pd=185.2  ps=205.8
+XM1    first_n  inp      tail     tail sky130_fd_pr__pfet_01v8_lvt w=180   l=1    nf=18  ad=26.1   as=29     pd=185.2  ps=205.8  $ 180 um2 each for lvt mismatch, bulk on tail keeps vdd off the inputs
+XM2    first_p  inn      tail     tail sky130_fd_pr__pfet_01v8_lvt w=180   l=1    nf=18  ad=26.1   as=29     pd=185.2  ps=205.8
 XR1    first_n  vss      vss           sky130_fd_pr__res_high_po   w=1.41  l=43.4 $ about 10 kOhm, stage gain 5.3 to 7.6
 XR2    first_p  vss      vss           sky130_fd_pr__res_high_po   w=1.41  l=43.4
 XC1    first_n  vss                    sky130_fd_pr__cap_mim_m3_1  w=13.2  l=13.2 $ 0.35 pF, first stage near 40 MHz

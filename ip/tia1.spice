@@ -91,15 +91,14 @@ XCFL  lowf  in    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=5
 * The switch sits on the pre side, so the open branch hangs on `in` through
 * its own capacitors only.
 XSL   lowf  low_on  pre   vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-XSLP  lowf  low_off pre   vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XSLP  lowf  low_off pre   vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 * ------------------------------------------------------------------------------
 * Pole-zero network
 * ------------------------------------------------------------------------------
-* Rpz is 17 fixed units plus 1, 2, 4 and 8 switched units, so the code spans
-* 0.71 to 1.33 of 100 kOhm in 16 steps of 4.1 %. A segment is bypassed while
-* its bit is 0. Code 7 trims at tt. One fixed unit fewer than 0.75 keeps
-* ss_cold, which trims lowest, off the end of the range.
+* Rpz is 18 fixed units plus 1, 2, 4 and 8 switched units, so the code spans
+* 0.75 to 1.37 of 100 kOhm in 16 steps of 4.1 %. A segment is bypassed while
+* its bit is 0.
 
 XCPZ  pre   pzo   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=10
 
@@ -120,18 +119,19 @@ XRP13 rp12  rp13  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP14 rp13  rp14  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP15 rp14  rp15  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP16 rp15  rp16  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRP17 rp16  seg0  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP17 rp16  rp17  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP18 rp17  seg0  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 
 * bit 0, one unit
 XRS0A seg0  seg1  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XS0N  seg0  pz0_b seg1  vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-XS0P  seg0  pz0_t seg1  vdd_fe    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XS0P  seg0  pz0_t seg1  vdd_sw    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 * bit 1, two units
 XRS1A seg1  s1a   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRS1B s1a   seg2  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XS1N  seg1  pz1_b seg2  vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-XS1P  seg1  pz1_t seg2  vdd_fe    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XS1P  seg1  pz1_t seg2  vdd_sw    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 * bit 2, four units
 XRS2A seg2  s2a   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
@@ -139,7 +139,7 @@ XRS2B s2a   s2b   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRS2C s2b   s2c   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRS2D s2c   seg3  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XS2N  seg2  pz2_b seg3  vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-XS2P  seg2  pz2_t seg3  vdd_fe    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XS2P  seg2  pz2_t seg3  vdd_sw    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 * bit 3, eight units
 XRS3A seg3  s3a   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
@@ -151,55 +151,61 @@ XRS3F s3e   s3f   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRS3G s3f   s3g   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRS3H s3g   pzo   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XS3N  seg3  pz3_b pzo   vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-XS3P  seg3  pz3_t pzo   vdd_fe    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XS3P  seg3  pz3_t pzo   vdd_sw    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 * ------------------------------------------------------------------------------
 * Switch drivers
 * ------------------------------------------------------------------------------
-* The pin is received on vdd, then two inverters on vdd_fe drive the switch
-* gates. A gate driven from vdd would couple supply ripple into the string
-* through its channel capacitance, about 3 mV at out for the psrr square.
+* The pin is received on vdd, then two inverters on vdd_sw drive the switch
+* gates. vdd_sw is vdd through a 320 kHz RC, so an ON gate gets the full
+* supply without its ripple, which would otherwise reach the string through
+* the channel capacitance (about 3 mV at out for the psrr square). vdd_fe is
+* no substitute, because its 0.2 V less drive raises the switch resistance
+* above a unit at ss_cold. The drivers draw no static current.
 * _n is the received pin inverted, _t the pin again and _b its inverse.
+
+XRSW  vdd   vdd_sw vss         sky130_fd_pr__res_high_po w=1.41 l=250                                 $ 50 kOhm
+XCSW  vss   vdd_sw vss   vss   sky130_fd_pr__nfet_01v8   w=20 l=20 m=3 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ 10 pF
 
 * low_gain
 XIL1N low_n    low_gain vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIL1P low_n    low_gain vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIL2N low_on   low_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIL2P low_on   low_n    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIL2P low_on   low_n    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIL3N low_off  low_on   vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIL3P low_off  low_on   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIL3P low_off  low_on   vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pz0
 XI01N pz0_n    pz0      vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI01P pz0_n    pz0      vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI02N pz0_t    pz0_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI02P pz0_t    pz0_n    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI02P pz0_t    pz0_n    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI03N pz0_b    pz0_t    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI03P pz0_b    pz0_t    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI03P pz0_b    pz0_t    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pz1
 XI11N pz1_n    pz1      vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI11P pz1_n    pz1      vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI12N pz1_t    pz1_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI12P pz1_t    pz1_n    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI12P pz1_t    pz1_n    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI13N pz1_b    pz1_t    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI13P pz1_b    pz1_t    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI13P pz1_b    pz1_t    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pz2
 XI21N pz2_n    pz2      vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI21P pz2_n    pz2      vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI22N pz2_t    pz2_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI22P pz2_t    pz2_n    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI22P pz2_t    pz2_n    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI23N pz2_b    pz2_t    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI23P pz2_b    pz2_t    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI23P pz2_b    pz2_t    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pz3
 XI31N pz3_n    pz3      vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI31P pz3_n    pz3      vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI32N pz3_t    pz3_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI32P pz3_t    pz3_n    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI32P pz3_t    pz3_n    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI33N pz3_b    pz3_t    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XI33P pz3_b    pz3_t    vdd_fe vdd_fe sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI33P pz3_b    pz3_t    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

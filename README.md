@@ -39,46 +39,42 @@ The channel's pins are listed below.
 
 The figures below are schematic figures of the benches under `benches/`, with every block as
 transistors, estimated wire loads and the trim found in each run. Nothing is drawn or extracted
-yet. Limits are the specification's; a row marked open is listed in `signoff/pending`.
+yet. Limits are the specification's, and a row marked open is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| Peak gain, high range (mV/pC) | 400 to 600 | 505.7 | 544.5 | 409.8 | A | met |
-| Peak gain, low range (mV/pC) | 240 to 360 | 307.0 | 338.2 | 256.3 | A | met |
-| Baseline 200 ns after the peak, high (mV) | 2 | 0.25 | 0.25 | 0.02 | A | met |
-| Baseline 200 ns after the peak, low (mV) | 2 | 0.07 | 0.16 | 0.02 | A | met |
+| Peak gain, high range (mV/pC) | 400 to 600 | 502.8 | 545.8 | 409.4 | A | met |
+| Peak gain, low range (mV/pC) | 240 to 360 | 304.8 | 329.5 | 255.9 | A | met |
+| Baseline 200 ns after the peak, high (mV) | 2 | 0.20 | 0.12 | 0.02 | A | met |
+| Baseline 200 ns after the peak, low (mV) | 2 | 0.06 | 0.25 | 0.02 | A | met |
 | Discriminator pulses per 100 fC hit | 1 | 1 | 1 | 1 | A | met |
-| 1 MHz train, hits in error | 0 | 0 | | | C | met |
-| Supply ripple at the discriminator input (mV) | 2.5 | 10.8 | 10.2 | 16.4 | C, E | open |
-| False triggers under supply ripple | 0 | 0 | 0 | 1 | C, E | open |
-| ENC, high range, .noise estimate (fC) | 2 | 1.73 | 1.36 | 2.26 | B | open |
-| Jitter, 100 fC at 20 mV, .noise estimate (ps) | 400 | 532 | 524 | 587 | B | open |
-| Jitter in the low range, printed only (ps) | | 749 | 709 | 900 | B | |
-| Discriminator offset, sigma of 30 samples (mV) | 4 | 3.24 | | | D | met |
-| Supply power at rest (mW) | 7 | 6.25 | | | D | met |
-| TIA1 step overshoot, both ranges (%) | 10 | 0.02 | 0.03 | 0.02 | D, E | met |
-| TIA2 step overshoot (%) | 10 | 0.74 | 0.84 | 1.05 | D, E | met |
-| Threshold buffer step overshoot (%) | 10 | 0.003 | 0.002 | 0.003 | D, E | met |
-| Start-up settling to 2 mV (us) | 20 | 14.7 | 16.4 | 13.3 | D, E | met |
+| 1 MHz train, hits in error | 0 | 0 | | | B | met |
+| Supply ripple at the discriminator input (mV) | 2.5 | 5.4 | 5.0 | 9.7 | A | open |
+| False triggers under supply ripple | 0 | 0 | 0 | 0 | A | met |
+| ENC, high range, .noise estimate (fC) | 2 | 1.74 | 1.36 | 2.27 | A | open |
+| Jitter, 100 fC at 20 mV, .noise estimate (ps) | 400 | 536 | 527 | 589 | A | open |
+| Jitter in the low range, printed only (ps) | | 773 | 754 | 934 | A | |
+| Discriminator offset, sigma of 30 samples (mV) | 4 | 2.11 | | | B | met |
+| Supply power at rest (mW) | 7 | 6.25 | | | B | met |
+| TIA1 step overshoot, both ranges (%) | 10 | 0.02 | 0.03 | 0.02 | A | met |
+| TIA2 step overshoot (%) | 10 | 0.78 | 0.85 | 1.09 | A | met |
+| Threshold buffer step overshoot (%) | 10 | 0.003 | 0.002 | 0.003 | A | met |
+| Start-up settling to 2 mV (us) | 20 | 14.7 | 16.4 | 13.3 | C | met |
 | Model against transistors (%) | 5 | | | | | open, no model yet |
-| Time walk, 30 to 100 fC, stretch (ns) | 5 | 27.4 | 33.0 | 23.8 | E, F | missed, stretch |
-| Two hits 1 us apart resolved, stretch | 1 | 1 | 1 | 1 | E, F | met |
+| Time walk, 30 to 100 fC, stretch (ns) | 5 | 27.8 | 34.3 | 25.6 | C | missed, stretch |
+| Two hits 1 us apart resolved, stretch | 1 | 1 | 1 | 1 | C | met |
 
-The runs are these `signoff sim signoff/straw_fe.toml` calls on the cells of this revision, except
-run F, whose tt walk figure comes from the first whole `signoff run` with the feedback resistor of
-TIA2 at 28 units instead of 30.
+The runs are these `signoff sim signoff/straw_fe.toml` calls on the cells of this revision.
 
 | Run | Command arguments |
 |---|---|
-| A | `pulse --corner tt,ss_cold,ff_hot` |
-| B | `noise --corner tt,ff_hot` and, for ss_cold, `pulse noise --corner ss_cold` before the trim range moved by one unit |
-| C | `psrr --corner tt` and `train --corner tt` |
-| D | `offset step startup --corner tt`, and power from the first whole run |
-| E | `psrr step double walk startup --corner ss_cold,ff_hot` |
-| F | `signoff run signoff/straw_fe.toml`, first whole run |
+| A | `pulse psrr noise step --corner tt,ss_cold,ff_hot` |
+| B | `offset train power startup --corner tt` |
+| C | `walk double startup --corner tt,ss_cold,ff_hot` |
 
-The jitter is held by the input device's noise at 2.6 mA. The supply rejection is held by the
-local rail, whose native follower runs near triode. Both are described with the attempts made
+The time walk is large because a 30 fC hit peaks near 15 mV, so the 10 mV threshold sits two
+thirds of the way up its leading edge. The jitter is held by the input device's noise at 2.6 mA.
+The supply rejection is held by the local rail, whose native follower runs in triode. Both are described with the attempts made
 in sections 7 and 8 of the design failure notes.
 
 ## 3. Use
