@@ -10,12 +10,12 @@ Rsup   vdd_s vdd 0.5
 .include benches/include/channel.sp
 
 .control
-save v(xdut.vdd_fe) v(vbl) v(out) v(xdut.ib_tia1) v(xdut.ib_tia2) v(xdut.ib_thbuf) v(xdut.ib_disc) v(vdd)
+save v(xdut.vdd_fe) v(xdut.vref) v(vbl) v(out) v(xdut.xbias.ib_tia1) v(xdut.ib_tia2) v(xdut.ib_thbuf) v(xdut.ib_disc) v(vdd)
 tran 10n 50u 0 10n uic
 set st_band = 2m
 set st_final = 2u
 let su_worst = 0
-foreach node xdut.vdd_fe vbl out xdut.ib_tia1 xdut.ib_tia2 xdut.ib_thbuf xdut.ib_disc
+foreach node xdut.vdd_fe xdut.vref vbl out xdut.xbias.ib_tia1 xdut.ib_tia2 xdut.ib_thbuf xdut.ib_disc
   let st_sig = v($node)
   source benches/include/settle.ngs
   echo $node settles at $settle_time s

@@ -2,7 +2,7 @@
 * bias.spice    Current reference, block sinks and vbl replica
 * ------------------------------------------------------------------------------
 
-.subckt bias vbl ib_tia1 ib_tia2 ib_thbuf ib_disc vdd_fe vdd vss
+.subckt bias vbl vref vpb vcp vcn ib_tia2 ib_thbuf ib_disc ib_rail vdd_fe vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -46,62 +46,67 @@ XMC3  ib_thbuf sink_c   s_thbuf  vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    a
 XMB3  s_thbuf  sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMC4  ib_disc  sink_c   s_disc   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMB4  s_disc   sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC5  ib_rep   sink_c   s_rep    vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMB5  s_rep    sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC5  ib_rail  sink_c   s_rail   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMB5  s_rail   sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ------------------------------------------------------------------------------
+* TIA1 gate references
+* ------------------------------------------------------------------------------
+* Every gate is filtered near 100 kHz. Bias noise would otherwise reach the
+* input through gds of the input device and the load, and the shaper passes
+* it undivided above 1 MHz. The replica takes the same gates.
+
+* load reference, 1/260 of the load
+XR5   vdd_fe dsrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=64                                           $ matches the load's source drop
+XM5   ib_tia1 ib_tia1 dsrc vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.2 as=1.7 pd=9.2 ps=11.6
+XR6   ib_tia1 vpb  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
+XC6   vdd_fe vpb   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* NMOS reference
+XR7   vdd_fe msrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=64
+XM7   nref  ib_tia1 msrc vdd_fe  sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
+XM8   nref  nref   vss   vss     sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* PMOS cascode gate
+XR9   vdd_fe csrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=200                                          $ 0.4 V keeps the load out of triode
+XM9   vcp_raw vcp_raw csrc vdd_fe sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XM10  vcp_raw nref vss   vss     sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
+XR10  vcp_raw vcp  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
+XC10  vdd_fe vcp   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* NMOS cascode gate
+XR11  vdd_fe msrc2 vss           sky130_fd_pr__res_high_po   w=1.41 l=64
+XM11  vcn_raw ib_tia1 msrc2 vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.2 as=1.7 pd=9.2 ps=11.6
+XM12  vcn_raw vcn_raw nsrc vss   sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
+XR12  nsrc  vss    vss           sky130_fd_pr__res_high_po   w=1.41 l=120                                          $ sets the input device at about 0.27 V of Vds
+XR13  vcn_raw vcn  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
+XC12  vss   vcn    vss   vss     sky130_fd_pr__nfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * ------------------------------------------------------------------------------
 * Replica
 * ------------------------------------------------------------------------------
-* The input branch is tia1's at 1/16, same unit devices and fewer copies. Its
-* bias network is tia1's at full size, fed from its own sink, so the replica
-* sees the same gate voltages. Edit both cells together.
+* TIA1's input branch at 1/16, same unit devices and fewer copies, on TIA1's
+* own gates. Edit both cells together.
 
-* input branch
-XM1   casc     vbl_raw  vss      vss    sky130_fd_pr__nfet_01v8     w=10 l=0.5  nf=2 m=6  ad=1.45 as=2.9  pd=10.6 ps=21.2
-XM2   vbl_raw  vcnf     casc     vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 m=3  ad=1.45 as=2.9  pd=10.6 ps=21.2
+XM1   casc     vref_raw vss      vss    sky130_fd_pr__nfet_01v8     w=10 l=0.5  nf=2 m=6  ad=1.45 as=2.9  pd=10.6 ps=21.2
+XM2   vref_raw vcn      casc     vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 m=3  ad=1.45 as=2.9  pd=10.6 ps=21.2
 XR3   vdd_fe   lsrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=5
 XM3   ldrn     vpb      lsrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5  nf=5 m=13 ad=2.32 as=2.9  pd=13.2 ps=16.8
-XM4   vbl_raw  vcpf     ldrn     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 m=3  ad=1.45 as=2.9  pd=10.6 ps=21.2
-
-* load reference
-XR5   vdd_fe   dsrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=64
-XM5   ib_rep   ib_rep   dsrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
-XR6   ib_rep   vpb      vss             sky130_fd_pr__res_high_po   w=1.41 l=500
-XC6   vdd_fe   vpb      vdd_fe   vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
-
-* NMOS reference
-XR7   vdd_fe   msrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=64
-XM7   nref     ib_rep   msrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
-XM8   nref     nref     vss      vss    sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
-
-* PMOS cascode gate
-XR9   vdd_fe   csrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=200
-XM9   vcp      vcp      csrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.6 ps=3.6
-XM10  vcp      nref     vss      vss    sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
-XR10  vcp      vcpf     vss             sky130_fd_pr__res_high_po   w=1.41 l=500
-XC10  vdd_fe   vcpf     vdd_fe   vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
-
-* NMOS cascode gate
-XR11  vdd_fe   msrc2    vss             sky130_fd_pr__res_high_po   w=1.41 l=64
-XM11  vcn      ib_rep   msrc2    vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
-XM12  vcn      vcn      nsrc     vss    sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
-XR12  nsrc     vss      vss             sky130_fd_pr__res_high_po   w=1.41 l=120
-XR13  vcn      vcnf     vss             sky130_fd_pr__res_high_po   w=1.41 l=500
-XC12  vss      vcnf     vss      vss    sky130_fd_pr__nfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XM4   vref_raw vcp      ldrn     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 m=3  ad=1.45 as=2.9  pd=10.6 ps=21.2
 
 * ------------------------------------------------------------------------------
-* vbl filter
+* vref filter
 * ------------------------------------------------------------------------------
 
 * 150 kOhm and 6 pF
-XRF1  vbl_raw  rf1      vss  sky130_fd_pr__res_high_po  w=1.41 l=163
+XRF1  vref_raw rf1      vss  sky130_fd_pr__res_high_po  w=1.41 l=163
 XRF2  rf1      rf2      vss  sky130_fd_pr__res_high_po  w=1.41 l=163
 XRF3  rf2      rf3      vss  sky130_fd_pr__res_high_po  w=1.41 l=163
-XRF4  rf3      vbl      vss  sky130_fd_pr__res_high_po  w=1.41 l=163
-XCF   vbl      vss           sky130_fd_pr__cap_mim_m3_1 w=55 l=55                                                  $ corner 167 kHz at tt, 135 to 211 kHz at the corners
+XRF4  rf3      vref     vss  sky130_fd_pr__res_high_po  w=1.41 l=163
+XCF   vref     vss           sky130_fd_pr__cap_mim_m3_1 w=55 l=55                                                  $ corner 167 kHz at tt, 135 to 211 kHz at the corners
 
 * bypass
-XSW   vbl_raw  bypass   vbl      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XSW   vref_raw bypass   vref     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15   ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
 * Settle timer
@@ -122,5 +127,31 @@ XI2N  hold_b   hold     vss      vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 
 XI2P  hold_b   hold     vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI3N  bypass   hold_b   vss      vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI3P  bypass   hold_b   vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+
+* ------------------------------------------------------------------------------
+* vbl buffer
+* ------------------------------------------------------------------------------
+* The pin takes up to 100 kOhm and 10 pF. A native follower inside the loop
+* sources the load current, so the pair stays balanced and its offset alone
+* separates vbl from vref.
+
+* tail, two reference units
+XMVT  buf_tail core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=8 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* input pair
+XMV1  buf_d    vref     buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=2.9 as=4.35 pd=23 ps=34.5 $ 80 um2 each, 0.6 mV sigma
+XMV2  buf_g    vbl      buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=2.9 as=4.35 pd=23 ps=34.5
+
+* mirror
+XMV3  buf_d    buf_d    vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=4      ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMV4  buf_g    buf_d    vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=4      ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* follower and its sink
+XMVF  vdd      buf_g    vbl      vss  sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XMVS  vbl      sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2 m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA
+
+* dominant pole at the follower gate, below the pin's 10 pF pole
+XCVG  buf_g    vss           sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .ends bias

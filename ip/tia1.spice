@@ -4,7 +4,7 @@
 * Unit resistor: res_high_po w=1.41 l=16.7, about 4.12 kOhm at tt.
 * Unit capacitor: cap_mim_m3_1 7.07 x 7.07 um, about 0.1 pF.
 
-.subckt tia1 in pre pzo ibias low_gain pz0 pz1 pz2 pz3 vdd_fe vdd vss
+.subckt tia1 in pre pzo vpb vcp vcn low_gain pz0 pz1 pz2 pz3 vdd_fe vdd vss
 
 * ------------------------------------------------------------------------------
 * Input branch
@@ -12,47 +12,15 @@
 
 * input device and cascode
 XM1   casc  in    vss   vss    sky130_fd_pr__nfet_01v8     w=10 l=0.5  nf=2 m=96  ad=1.45 as=2.9  pd=10.6 ps=21.2 $ 2.6 mA, gm near 40 mS for 0.6 nV/rtHz
-XM2   pre   vcnf  casc  vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 m=48  ad=1.45 as=2.9  pd=10.6 ps=21.2 $ short L keeps the casc pole far above the loop
+XM2   pre   vcn   casc  vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 m=48  ad=1.45 as=2.9  pd=10.6 ps=21.2 $ short L keeps the casc pole far above the loop
 
 * degenerated cascoded load
 XR3   vdd_fe lsrc vss          sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=80                                      $ 51 Ohm, 0.13 V, load noise near 4kT/Rs
 XM3   ldrn  vpb   lsrc  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5  nf=5 m=208 ad=2.32 as=2.9  pd=13.2 ps=16.8 $ 2 um fingers as in the reference device
-XM4   pre   vcpf  ldrn  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 m=48  ad=1.45 as=2.9  pd=10.6 ps=21.2
+XM4   pre   vcp   ldrn  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 m=48  ad=1.45 as=2.9  pd=10.6 ps=21.2
 
 * compensation at pre
 XCL   pre   vss   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=40 $ GBW near 1.3 GHz, limits the noise bandwidth of the loop
-
-* ------------------------------------------------------------------------------
-* Bias
-* ------------------------------------------------------------------------------
-* Every bias gate is filtered near 100 kHz. Bias noise would otherwise reach the
-* input through gds of M1 and M3, and the shaper passes it undivided above 1 MHz.
-
-* load reference, 1/260 of the load
-XR5   vdd_fe dsrc vss          sky130_fd_pr__res_high_po   w=1.41 l=64                                             $ matches the load's source drop
-XM5   ibias ibias dsrc  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
-XR6   ibias vpb   vss          sky130_fd_pr__res_high_po   w=1.41 l=500
-XC6   vdd_fe vpb  vdd_fe vdd_fe sky130_fd_pr__pfet_01v8    w=20 l=20 m=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
-
-* NMOS reference
-XR7   vdd_fe msrc vss          sky130_fd_pr__res_high_po   w=1.41 l=64
-XM7   nref  ibias msrc  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
-XM8   nref  nref  vss   vss    sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
-
-* PMOS cascode gate
-XR9   vdd_fe csrc vss          sky130_fd_pr__res_high_po   w=1.41 l=200                                            $ 0.4 V keeps M3 out of triode
-XM9   vcp   vcp   csrc  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.6 ps=3.6
-XM10  vcp   nref  vss   vss    sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
-XR10  vcp   vcpf  vss          sky130_fd_pr__res_high_po   w=1.41 l=500
-XC10  vdd_fe vcpf vdd_fe vdd_fe sky130_fd_pr__pfet_01v8    w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
-
-* NMOS cascode gate
-XR11  vdd_fe msrc2 vss         sky130_fd_pr__res_high_po   w=1.41 l=64
-XM11  vcn   ibias msrc2 vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
-XM12  vcn   vcn   nsrc  vss    sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
-XR12  nsrc  vss   vss          sky130_fd_pr__res_high_po   w=1.41 l=120                                            $ sets M1 at about 0.27 V of Vds
-XR13  vcn   vcnf  vss          sky130_fd_pr__res_high_po   w=1.41 l=500
-XC12  vss   vcnf  vss   vss    sky130_fd_pr__nfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * ------------------------------------------------------------------------------
 * Feedback

@@ -2,7 +2,7 @@
 * tia2.spice    second TIA, Miller OTA with R2 || C2
 * ------------------------------------------------------------------------------
 
-.subckt tia2 in out vbl ibias vdd vss
+.subckt tia2 in out vref ibias vdd vss
 
 * bias
 * The ibias node sits about 1.3 V below vdd (1.4 V at ss, 1.7 V and -20 C), so
@@ -24,7 +24,7 @@ XMct vss tail   vss vss sky130_fd_pr__nfet_01v8 w=240 l=5 nf=8 ad=34.8 as=43.5 p
 
 * input pair
 XM1 first_n in  tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=0.6 nf=30 ad=43.5 as=46.4 pd=309 ps=329 $ area for offset and 1/f
-XM2 first   vbl tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=0.6 nf=30 ad=43.5 as=46.4 pd=309 ps=329 $ area for offset and 1/f
+XM2 first   vref tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=0.6 nf=30 ad=43.5 as=46.4 pd=309 ps=329 $ area for offset and 1/f
 
 * mirror
 XM3 first_n first_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2 $ low Vgs for the pair at ff_hot

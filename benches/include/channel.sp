@@ -30,8 +30,11 @@ Rvth   vth_r vth 1k
 * channel
 Xdut   in out disc_out vth vbl low_gain pz0 pz1 pz2 pz3 vdd 0 straw_fe
 
-* loads: ADC sampling input, four inverter inputs
+* loads: ADC sampling input, four inverter inputs, and the largest load that
+* the vbl pin is specified for
 Cadc   out 0 1p
+Rvbl   vbl 0 100k
+Cvbl   vbl 0 10p
 Xload1 disc_out 0 0 vdd vdd load1 sky130_fd_sc_hd__inv_1
 Xload2 disc_out 0 0 vdd vdd load2 sky130_fd_sc_hd__inv_1
 Xload3 disc_out 0 0 vdd vdd load3 sky130_fd_sc_hd__inv_1
