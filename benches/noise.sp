@@ -35,12 +35,11 @@ foreach lgv 0 1
   source benches/include/slope.ngs
   set slope_in = $slope
 
-  * The same crossing behind the first stage shows how much slope its
-  * bandwidth takes, printed as slope_ratio.
+  * Jitter is taken behind the comparator's first stage, whose bandwidth
+  * filters the slope as much as the noise.
   let cr_sig = v(xdut.xdisc.first_p) - v(xdut.xdisc.first_n)
   source benches/include/slope.ngs
   set slope_first = $slope
-  set slope = $slope_in
 
   * The noise runs sit at the trip point, vth at vbl, so that the first
   * stage of the discriminator has the operating point of the crossing.
@@ -58,10 +57,10 @@ foreach lgv 0 1
   let first_gain = abs(v(xdut.xdisc.first_p) - v(xdut.xdisc.first_n)) / abs(v(xdut.vthb) - v(out))
   alter vvth ac = 0
 
-  let jitter = $first_noise / first_gain / $slope * 1e12
+  let jitter = $first_noise / $slope_first * 1e12
   let noise_in = $first_noise / first_gain * 1000
   let slope_ratio = $slope_first / first_gain / $slope_in
-  let slope_mv_ns = $slope * 1e-6
+  let slope_mv_ns = $slope_in * 1e-6
   if $lgv = 0
     echo code_high = $pz_code
     echo enc = $enc_fc

@@ -14,7 +14,7 @@ Rsup   vdd_s vdd 0.5
 * tia1: 0.1 uA drawn from the input, as a hit would, 4 mV at pre (high range)
 Istep1 in 0 dc 0 pwl(0 0 500n 0 501n 100n)
 
-* tia2: 0.1 uA drawn from its summing node, 14 mV at out
+* tia2: 0.1 uA drawn from its summing node, 12 mV at out
 Istep2 xdut.pzo 0 dc 0 pwl(0 0 500n 0 501n 100n)
 
 * thbuf: 5 mV forced on the filtered threshold, past the pin filter. The
@@ -42,13 +42,19 @@ foreach lgv 0 1
   echo overshoot_tia1 = $overshoot
 end
 
-* tia2, high range
+* tia2, high range, on its loop alone: out + t2 d(out)/dt removes the
+* shaping pole, with t2 fitted from the same step
 alter vlg dc = 0
 alter istep1 pwl = [ 0 0 1 0 ]
 alter istep2 pwl = [ 0 0 500n 0 501n 100n ]
 tran 0.2n 2u 0 0.2n
-let os_sig = v(out)
+let us_sig = v(out)
+set us_step = 500n
+set us_final = 200n
+source benches/include/unshape.ngs
 source benches/include/overshoot.ngs
+let t2_ns = $t2_fit * 1e9
+echo t2 = $&t2_ns
 echo overshoot_tia2 = $overshoot
 
 * thbuf

@@ -38,8 +38,6 @@ XCC   vss      sink_c   vss      vss  sky130_fd_pr__nfet_01v8     w=10 l=10 m=4 
 * Sinks
 * ------------------------------------------------------------------------------
 
-XMC1  ib_tia1  sink_c   s_tia1   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMB1  s_tia1   sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMC2  ib_tia2  sink_c   s_tia2   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMB2  s_tia2   sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMC3  ib_thbuf sink_c   s_thbuf  vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -48,6 +46,19 @@ XMC4  ib_disc  sink_c   s_disc   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    a
 XMB4  s_disc   sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMC5  ib_rail  sink_c   s_rail   vss  sky130_fd_pr__nfet_01v8     w=4 l=0.5    ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMB5  s_rail   sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ------------------------------------------------------------------------------
+* TIA1 current
+* ------------------------------------------------------------------------------
+* The input device's current is Vgs(XMRA)/XRR, which moves far less over the
+* corners than the constant-gm current (1/R squared and the mobility). XMRB
+* holds Vgs of XMRA across XRR and passes that current to the load reference.
+
+XMRP  ref_y    core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=8     ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMRA  ref_y    ref_x    vss      vss  sky130_fd_pr__nfet_01v8     w=40 l=2 nf=4 ad=5.8 as=7.25 pd=46.9 ps=58.6
+XMRB  ib_tia1  ref_y    ref_x    vss  sky130_fd_pr__nfet_01v8     w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
+XRR   ref_x    vss      vss           sky130_fd_pr__res_high_po   w=1.41 l=240
+XCRY  vss      ref_y    vss      vss  sky130_fd_pr__nfet_01v8     w=10 l=10    ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------------------
 * TIA1 gate references
@@ -88,7 +99,7 @@ XC12  vss   vcn    vss   vss     sky130_fd_pr__nfet_01v8     w=20 l=20 m=4 ad=5.
 * TIA1's input branch at 1/16, same unit devices and fewer copies, on TIA1's
 * own gates. Edit both cells together.
 
-XM1   casc     vref_raw vss      vss    sky130_fd_pr__nfet_01v8     w=10 l=0.5  nf=2 m=6  ad=1.45 as=2.9  pd=10.6 ps=21.2
+XM1   casc     vref_raw vss      vss    sky130_fd_pr__nfet_01v8     w=10 l=0.35 nf=2 m=18 ad=1.45 as=2.9  pd=10.6 ps=21.2
 XM2   vref_raw vcn      casc     vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 m=3  ad=1.45 as=2.9  pd=10.6 ps=21.2
 XR3   vdd_fe   lsrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=5
 XM3   ldrn     vpb      lsrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5  nf=5 m=13 ad=2.32 as=2.9  pd=13.2 ps=16.8

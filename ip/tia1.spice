@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 
 * input device and cascode
-XM1   casc  in    vss   vss    sky130_fd_pr__nfet_01v8     w=10 l=0.5  nf=2 m=96  ad=1.45 as=2.9  pd=10.6 ps=21.2 $ 2.6 mA, gm near 40 mS for 0.6 nV/rtHz
+XM1   casc  in    vss   vss    sky130_fd_pr__nfet_01v8     w=10 l=0.35 nf=2 m=288 ad=1.45 as=2.9  pd=10.6 ps=21.2 $ moderate inversion, Cgg 4.8 pF beside 50 pF, gm near 55 mS at 2.8 mA
 XM2   pre   vcn   casc  vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 m=48  ad=1.45 as=2.9  pd=10.6 ps=21.2 $ short L keeps the casc pole far above the loop
 
 * degenerated cascoded load

@@ -11,7 +11,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 
 
 def run_case(name, tmp_path, params=None, replace=None):
@@ -133,6 +133,52 @@ def test_pz_search_fails_without_supply(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# rpz_sweep.ngs
+# ------------------------------------------------------------------------------
+
+def string_steps(weights, unit=4e3):
+    values = [unit * sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in range(16)]
+    return min(b - a for a, b in zip(values, values[1:]))
+
+
+def test_rpz_sweep_of_binary_string(tmp_path):
+    code, fig = run_case("rpz_fake.sp", tmp_path)
+    assert code == 0
+    assert fig["code0"] == pytest.approx(75e3, rel=1e-3)
+    assert fig["code15"] == pytest.approx(135e3, rel=1e-3)
+    assert fig["step"] == pytest.approx(4e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("weights", [(2, 1, 4, 8), (1, 2, 0, 8), (1, 2, 4, 4)])
+def test_rpz_sweep_finds_miswired_or_dead_bit(tmp_path, weights):
+    params = {f"w{bit}": w for bit, w in enumerate(weights)}
+    code, fig = run_case("rpz_fake.sp", tmp_path, params=params)
+    assert code == 0
+    assert fig["step"] == pytest.approx(string_steps(weights), abs=1)
+    assert fig["step"] <= 0
+
+
+@pytest.mark.parametrize("weights", [(0.5, 2, 4, 8), (1, 2, 4, 7.5)])
+def test_rpz_sweep_takes_smallest_step_early_or_late(tmp_path, weights):
+    params = {f"w{bit}": w for bit, w in enumerate(weights)}
+    code, fig = run_case("rpz_fake.sp", tmp_path, params=params)
+    assert code == 0
+    assert fig["step"] == pytest.approx(2e3, rel=1e-3)
+
+
+def test_rpz_sweep_fails_without_supply(tmp_path):
+    code, fig = run_case("rpz_fake.sp", tmp_path, replace=[("set supply = 1.8\n", "")])
+    assert code != 0
+    assert "step" not in fig
+
+
+def test_rpz_sweep_fails_on_open_string(tmp_path):
+    code, fig = run_case("rpz_fake.sp", tmp_path, params={"r0": "1e15"})
+    assert code != 0
+    assert "step" not in fig
+
+
+# ------------------------------------------------------------------------------
 # threshold.ngs
 # ------------------------------------------------------------------------------
 
@@ -170,6 +216,59 @@ def test_overshoot_zero_for_first_order_step(tmp_path):
 
 def test_overshoot_fails_without_step(tmp_path):
     code, fig = run_case("step_response.sp", tmp_path, params={"dv": 0})
+    assert code != 0
+    assert "overshoot" not in fig
+
+
+# ------------------------------------------------------------------------------
+# unshape.ngs
+# ------------------------------------------------------------------------------
+
+def second_order_overshoot(zeta):
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+
+
+@pytest.mark.parametrize("size", ["10m", "-10m"])
+@pytest.mark.parametrize("t2, t2_value", [("20n", 20e-9), ("37n", 37e-9)])
+def test_unshape_adds_under_one_percent_to_clean_loop(tmp_path, size, t2, t2_value):
+    code, fig = run_case("shaped_loop.sp", tmp_path,
+                         params={"dv": size, "t2": t2, "f0": "300meg", "zeta": 1})
+    assert code == 0
+    assert fig["t2_fit"] == pytest.approx(t2_value, rel=0.01)
+    assert 0 <= fig["overshoot"] < 1
+
+
+@pytest.mark.parametrize("size", ["10m", "-10m"])
+def test_unshape_finds_moderate_loop(tmp_path, size):
+    code, fig = run_case("shaped_loop.sp", tmp_path,
+                         params={"dv": size, "t2": "37n", "f0": "100meg", "zeta": 0.5})
+    assert code == 0
+    assert fig["overshoot"] == pytest.approx(second_order_overshoot(0.5), rel=0.05)
+
+
+def test_unshape_finds_ringing_loop_behind_t2(tmp_path):
+    # 35 MHz with damping 0.2 behind 20 ns: the plain step shows almost no
+    # overshoot, the loop alone 53 %
+    code, fig = run_case("shaped_loop.sp", tmp_path)
+    assert code == 0
+    assert fig["overshoot"] == pytest.approx(second_order_overshoot(0.2), rel=0.2)
+    assert fig["t2_fit"] == pytest.approx(20e-9, rel=0.1)
+
+
+def test_unshape_fails_without_step_time(tmp_path):
+    code, fig = run_case("shaped_loop.sp", tmp_path, replace=[("set us_step = 500n\n", "")])
+    assert code != 0
+    assert "overshoot" not in fig
+
+
+def test_unshape_fails_without_step(tmp_path):
+    code, fig = run_case("shaped_loop.sp", tmp_path, params={"dv": 0})
+    assert code != 0
+    assert "overshoot" not in fig
+
+
+def test_unshape_fails_when_never_settled(tmp_path):
+    code, fig = run_case("shaped_loop.sp", tmp_path, params={"t2": "2u"})
     assert code != 0
     assert "overshoot" not in fig
 
