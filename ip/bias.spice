@@ -96,14 +96,14 @@ XC12  vss   vcn    vss   vss     sky130_fd_pr__nfet_01v8     w=20 l=20 m=4 ad=5.
 * ------------------------------------------------------------------------------
 * Replica
 * ------------------------------------------------------------------------------
-* TIA1's input branch at 1/16, same unit devices and fewer copies, on TIA1's
+* TIA1's input branch at 1/16, same fingers at a sixteenth of the width, on TIA1's
 * own gates. Edit both cells together.
 
-XM1   casc     vref_raw vss      vss    sky130_fd_pr__nfet_01v8     w=10 l=0.35 nf=2 m=18 ad=1.45 as=2.9  pd=10.6 ps=21.2
-XM2   vref_raw vcn      casc     vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 m=3  ad=1.45 as=2.9  pd=10.6 ps=21.2
+XM1   casc     vref_raw vss      vss    sky130_fd_pr__nfet_01v8     w=180 l=0.35 nf=36 ad=26.1 as=52.2 pd=190.8 ps=381.6
+XM2   vref_raw vcn      casc     vss    sky130_fd_pr__nfet_01v8     w=30  l=0.15 nf=6  ad=4.35 as=8.7  pd=31.8  ps=63.6
 XR3   vdd_fe   lsrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=5
-XM3   ldrn     vpb      lsrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5  nf=5 m=13 ad=2.32 as=2.9  pd=13.2 ps=16.8
-XM4   vref_raw vcp      ldrn     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 m=3  ad=1.45 as=2.9  pd=10.6 ps=21.2
+XM3   ldrn     vpb      lsrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=130 l=0.5  nf=65 ad=30.16 as=37.7 pd=171.6 ps=218.4
+XM4   vref_raw vcp      ldrn     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=30  l=0.35 nf=6  ad=4.35 as=8.7  pd=31.8  ps=63.6
 
 * ------------------------------------------------------------------------------
 * vref filter
@@ -151,18 +151,18 @@ XI3P  bypass   hold_b   vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 
 XMVT  buf_tail core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=8 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * input pair
-XMV1  buf_d    vref     buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=2.9 as=4.35 pd=23 ps=34.5 $ 80 um2 each, 0.6 mV sigma
-XMV2  buf_g    vbl      buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=2.9 as=4.35 pd=23 ps=34.5
+XMV1  buf_d    vref     buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=16 ad=11.6 as=13.05 pd=92 ps=103.5 $ 320 um2 each for the lvt mismatch
+XMV2  buf_g    vbl      buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=16 ad=11.6 as=13.05 pd=92 ps=103.5
 
 * mirror
-XMV3  buf_d    buf_d    vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=4      ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMV4  buf_g    buf_d    vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=4      ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMV3  buf_d    buf_d    vss      vss  sky130_fd_pr__nfet_01v8     w=10 l=20     ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMV4  buf_g    buf_d    vss      vss  sky130_fd_pr__nfet_01v8     w=10 l=20     ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * follower and its sink
 XMVF  vdd      buf_g    vbl      vss  sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 XMVS  vbl      sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2 m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA
 
 * dominant pole at the follower gate, below the pin's 10 pF pole
-XCVG  buf_g    vss           sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCVG  buf_g    vss           sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 .ends bias

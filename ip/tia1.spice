@@ -3,6 +3,8 @@
 * ------------------------------------------------------------------------------
 * Unit resistor: res_high_po w=1.41 l=16.7, about 4.12 kOhm at tt.
 * Unit capacitor: cap_mim_m3_1 7.07 x 7.07 um, about 0.1 pF.
+* Large devices are one instance with nf fingers, never m copies, because
+* copies share one mismatch draw and would not average over the area.
 
 .subckt tia1 in pre pzo vpb vcp vcn low_gain pz0 pz1 pz2 pz3 vdd_fe vdd vss
 
@@ -11,13 +13,13 @@
 * ------------------------------------------------------------------------------
 
 * input device and cascode
-XM1   casc  in    vss   vss    sky130_fd_pr__nfet_01v8     w=10 l=0.35 nf=2 m=288 ad=1.45 as=2.9  pd=10.6 ps=21.2 $ moderate inversion, Cgg 4.8 pF beside 50 pF, gm near 55 mS at 2.8 mA
-XM2   pre   vcn   casc  vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 m=48  ad=1.45 as=2.9  pd=10.6 ps=21.2 $ short L keeps the casc pole far above the loop
+XM1   casc  in    vss   vss    sky130_fd_pr__nfet_01v8     w=2880 l=0.35 nf=576  ad=417.6 as=835.2 pd=3053 ps=6106 $ moderate inversion, Cgg 4.8 pF beside 50 pF, gm near 55 mS at 2.8 mA
+XM2   pre   vcn   casc  vss    sky130_fd_pr__nfet_01v8     w=480  l=0.15 nf=96   ad=69.6  as=139.2 pd=508.8 ps=1017.6 $ short L keeps the casc pole far above the loop
 
 * degenerated cascoded load
 XR3   vdd_fe lsrc vss          sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=80                                      $ 51 Ohm, 0.13 V, load noise near 4kT/Rs
-XM3   ldrn  vpb   lsrc  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5  nf=5 m=208 ad=2.32 as=2.9  pd=13.2 ps=16.8 $ 2 um fingers as in the reference device
-XM4   pre   vcp   ldrn  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 m=48  ad=1.45 as=2.9  pd=10.6 ps=21.2
+XM3   ldrn  vpb   lsrc  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=2080 l=0.5  nf=1040 ad=482.6 as=603.2 pd=2746 ps=3494 $ 2 um fingers as in the reference device
+XM4   pre   vcp   ldrn  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=480  l=0.35 nf=96   ad=69.6  as=139.2 pd=508.8 ps=1017.6
 
 * compensation at pre
 XCL   pre   vss   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=40 $ GBW near 1.3 GHz, limits the noise bandwidth of the loop

@@ -274,6 +274,37 @@ def test_unshape_fails_when_never_settled(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# ringback.ngs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("size", ["10u", "-10u"])
+@pytest.mark.parametrize("zeta", [0.3, 0.6])
+def test_ringback_of_second_order_node(tmp_path, size, zeta):
+    code, fig = run_case("load_step.sp", tmp_path, params={"di": size, "zeta": zeta})
+    assert code == 0
+    assert fig["ringback"] == pytest.approx(second_order_overshoot(zeta), rel=0.02)
+    assert (fig["dip"] < 0) == size.startswith("1")
+
+
+def test_ringback_zero_when_overdamped(tmp_path):
+    code, fig = run_case("load_step.sp", tmp_path, params={"zeta": 1.5})
+    assert code == 0
+    assert fig["ringback"] == pytest.approx(0, abs=0.1)
+
+
+def test_ringback_fails_without_step_time(tmp_path):
+    code, fig = run_case("load_step.sp", tmp_path, replace=[("set rb_step = 500n\n", "")])
+    assert code != 0
+    assert "ringback" not in fig
+
+
+def test_ringback_fails_without_step(tmp_path):
+    code, fig = run_case("load_step.sp", tmp_path, params={"di": 0})
+    assert code != 0
+    assert "ringback" not in fig
+
+
+# ------------------------------------------------------------------------------
 # settle.ngs
 # ------------------------------------------------------------------------------
 
