@@ -65,12 +65,16 @@ XCRY  vss      ref_y    vss      vss  sky130_fd_pr__nfet_01v8     w=10 l=10    a
 * ------------------------------------------------------------------------------
 * Every gate is filtered near 100 kHz. Bias noise would otherwise reach the
 * input through gds of the input device and the load, and the shaper passes
-* it undivided above 1 MHz. The replica takes the same gates.
+* it undivided above 1 MHz. The replica takes the same gates. The start-up
+* circuit shorts the filter resistors until the channel has settled, because
+* their 3 us time constant would otherwise set the start-up time.
 
 * load reference, 1/260 of the load
 XR5   vdd_fe dsrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=64                                           $ matches the load's source drop
 XM5   ib_tia1 ib_tia1 dsrc vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.2 as=1.7 pd=9.2 ps=11.6
 XR6   ib_tia1 vpb  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
+XS6N  ib_tia1 bypass vpb vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6P  ib_tia1 hold_b vpb vdd     sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC6   vdd_fe vpb   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * NMOS reference
@@ -83,6 +87,8 @@ XR9   vdd_fe csrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=200       
 XM9   vcp_raw vcp_raw csrc vdd_fe sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XM10  vcp_raw nref vss   vss     sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
 XR10  vcp_raw vcp  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
+XS10N vcp_raw bypass vcp vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS10P vcp_raw hold_b vcp vdd     sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC10  vdd_fe vcp   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * NMOS cascode gate
@@ -91,6 +97,8 @@ XM11  vcn_raw ib_tia1 msrc2 vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad
 XM12  vcn_raw vcn_raw nsrc vss   sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XR12  nsrc  vss    vss           sky130_fd_pr__res_high_po   w=1.41 l=120                                          $ sets the input device at about 0.27 V of Vds
 XR13  vcn_raw vcn  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
+XS13N vcn_raw bypass vcn vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS13P vcn_raw hold_b vcn vdd     sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC12  vss   vcn    vss   vss     sky130_fd_pr__nfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * ------------------------------------------------------------------------------
