@@ -73,8 +73,8 @@ XCRY  vss      ref_y    vss      vss  sky130_fd_pr__nfet_01v8     w=10 l=10    a
 XR5   vdd_fe dsrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=64                                           $ matches the load's source drop
 XM5   ib_tia1 ib_tia1 dsrc vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.2 as=1.7 pd=9.2 ps=11.6
 XR6   ib_tia1 vpb  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
-XS6N  ib_tia1 bypass vpb vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS6P  ib_tia1 hold_b vpb vdd     sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6N  ib_tia1 bypass vpb vss     sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS6P  ib_tia1 hold_b vpb vdd     sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC6   vdd_fe vpb   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * NMOS reference
@@ -87,8 +87,8 @@ XR9   vdd_fe csrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=200       
 XM9   vcp_raw vcp_raw csrc vdd_fe sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XM10  vcp_raw nref vss   vss     sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
 XR10  vcp_raw vcp  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
-XS10N vcp_raw bypass vcp vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS10P vcp_raw hold_b vcp vdd     sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS10N vcp_raw bypass vcp vss     sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS10P vcp_raw hold_b vcp vdd     sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC10  vdd_fe vcp   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * NMOS cascode gate
@@ -97,8 +97,8 @@ XM11  vcn_raw ib_tia1 msrc2 vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad
 XM12  vcn_raw vcn_raw nsrc vss   sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XR12  nsrc  vss    vss           sky130_fd_pr__res_high_po   w=1.41 l=120                                          $ sets the input device at about 0.27 V of Vds
 XR13  vcn_raw vcn  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
-XS13N vcn_raw bypass vcn vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS13P vcn_raw hold_b vcn vdd     sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS13N vcn_raw bypass vcn vss     sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS13P vcn_raw hold_b vcn vdd     sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC12  vss   vcn    vss   vss     sky130_fd_pr__nfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * ------------------------------------------------------------------------------
@@ -125,18 +125,47 @@ XRF4  rf3      vref     vss  sky130_fd_pr__res_high_po  w=1.41 l=163
 XCF   vref     vss           sky130_fd_pr__cap_mim_m3_1 w=55 l=55                                                  $ corner 167 kHz at tt, 135 to 211 kHz at the corners
 
 * bypass
-XSW   vref_raw bypass   vref     vss  sky130_fd_pr__nfet_01v8     w=2 l=0.15   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XSW   vref_raw bypass   vref     vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XSWP  vref_raw hold_b   vref     vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ lvt passes 0.7 V at ss_cold
 
 * ------------------------------------------------------------------------------
-* Settle timer
+* Settle detector
 * ------------------------------------------------------------------------------
-* A copy of the reference current charges delay, which is held at vss while
-* kick is high. At the trip XMF pulls delay to vdd, which sharpens the edge
-* and leaves the timer without static current.
+* The bypasses open once vref_raw has stopped moving: a 0.16 us copy of it
+* (sense) has stayed within about 15 mV of it on either side, set by the 3:2
+* pairs, for about 1.2 us, the time a small current takes to charge delay.
+* delay is held at vss while kick is high or while vref_raw is low, so that
+* the equal inputs of an unpowered channel do not count. At the trip XMF
+* pulls delay to vdd, which latches the open state.
 
-XMP5  delay    core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4      ad=0.29 as=0.29 pd=2.58  ps=2.58
-XCD   delay    vss           sky130_fd_pr__cap_mim_m3_1 w=48 l=48                                                  $ bypass opens 2 to 8 us after the core starts
+* sensing filter
+XRS1  vref_raw sense    vss           sky130_fd_pr__res_high_po   w=1.41 l=434                                        $ 100 kOhm
+XCS   sense    vss           sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* window comparator, cmp_b low while sense lies above vref_raw less the
+* offset, cmp_c low while it lies below vref_raw plus the offset
+XMKT  cmp_tail core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=8      ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA
+XMK1  cmp_a    vref_raw cmp_tail cmp_tail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMK2  cmp_b    sense    cmp_tail cmp_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK3  cmp_a    cmp_a    vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=2      ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMK4  cmp_b    cmp_a    vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=2      ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMKU  cmp_tail2 core_p  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=8      ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMK5  cmp_d    sense    cmp_tail2 cmp_tail2 sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMK6  cmp_c    vref_raw cmp_tail2 cmp_tail2 sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK7  cmp_d    cmp_d    vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=2      ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMK8  cmp_c    cmp_d    vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=2      ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* guard, high while vref_raw is low
+XMG1  guard    vref_raw vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=1      ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMG2  guard    vss      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42  $ weak pull-up
+
+* latch
+XMP5  charge   core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4      ad=0.29 as=0.29 pd=2.58  ps=2.58  $ 0.6 uA
+XMP6  window   cmp_b    charge   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42  $ standard Vt stays off with cmp_b high
+XMP7  delay    cmp_c    window   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XCD   delay    vss           sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                  $ about 1.2 us inside the window
 XMR   delay    kick     vss      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.5    ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMRG  delay    guard    vss      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.5    ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMF   delay    hold     vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * drivers
