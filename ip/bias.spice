@@ -192,8 +192,8 @@ XMV1  buf_d    vref     buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 n
 XMV2  buf_g    vbl      buf_tail buf_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=16 ad=11.6 as=13.05 pd=92 ps=103.5
 
 * mirror
-XMV3  buf_d    buf_d    vss      vss  sky130_fd_pr__nfet_01v8     w=10 l=20     ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMV4  buf_g    buf_d    vss      vss  sky130_fd_pr__nfet_01v8     w=10 l=20     ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMV3  buf_d    buf_d    vss      vss  sky130_fd_pr__nfet_01v8     w=12 l=10 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.4 $ Vgs near the follower gate, 0.3 V left to the pair at ff_hot
+XMV4  buf_g    buf_d    vss      vss  sky130_fd_pr__nfet_01v8     w=12 l=10 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.4
 
 * follower and its sink
 XMVF  vdd      buf_g    vbl      vss  sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
