@@ -177,12 +177,4 @@ XI32P pz3_t    pz3_n    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58
 XI33N pz3_b    pz3_t    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI33P pz3_b    pz3_t    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-CWIN  in    vss 200f $ estimate, input pad route
-CWPRE pre   vss 100f $ estimate
-CWPZO pzo   vss 50f  $ estimate
-
 .ends tia1
