@@ -170,3 +170,74 @@ at 0.73 V then has 5.5 to 6.5 kOhm against a unit of 4.7 kOhm, so code 0 added
 signal. This was found by the review of the changes (finding C5 of the design
 review). The drivers now run from vdd_sw, vdd through 50 kOhm with 10 pF,
 which gives the gates the full supply without its ripple.
+
+13. TIA1 current over the corners
+=================================
+
+TIA1's current followed the constant-gm reference, which goes as one over
+the square of the sheet resistance and with the mobility. A quiet transient of
+the channel (scratch operating-point deck run by `signoff sim` at the CI
+corners and the crossings) gave 1.79 mA at ss_cold, 2.68 mA at tt and
+4.22 mA at ff_hot, and at ff, 1.7 V, 85 C with passives low the PMOS cascode
+kept 0.33 V against 0.37 V of Vdsat. The load reference now takes its current
+from Vgs of an NMOS in moderate inversion across a res_high_po resistor
+(XMRA, XMRB and XRR in the bias cell), which moves only with the sheet
+resistance. A first cut with a 2/4 um device ran it in strong inversion,
+pinned its drain at vdd and left the loop open. With 40/2 um the same deck
+gives 2.62 to 3.21 mA over the CI corners and the five crossings, 2.84 mA at
+tt.
+
+14. Mismatch of devices written with m
+======================================
+
+The 30-sample offset run gave a spread of out less the vbl pin of 5.18 mV
+sigma (`signoff sim signoff/straw_fe.toml offset --corner tt --samples 30`).
+Operating points of the 30 sample decks split it into 2.80 mV between pre and
+vref (TIA1 against its replica), 1.62 mV in the vbl buffer and 1.60 mV at
+TIA2's input. The replica and TIA1 were written as m copies of a 10 um
+device, and ngspice gives m copies one mismatch draw, that of a single small
+device. A 20-seed check of one diode gave 2.79 mV sigma for 18 copies of
+10/0.35 um and 0.63 mV for one device of 180/0.35 um in 36 fingers. Every
+large device is now one instance with nf fingers. With the vbl buffer's pair
+at 320 um2 and its mirror at L = 10 um the spread is 3.85 mV, of which TIA2's
+input offset times its noise gain is now the largest part.
+
+15. vbl buffer at ff_hot
+========================
+
+With a 10/20 um mirror the vbl buffer's diode needed 1.04 V at ff_hot, which
+left its lvt pair 0.1 V and put it in triode. vbl sat 70 mV above vref, so
+the threshold moved with it and the noise bench found no crossing at ff_hot.
+The mirror is now 12/10 um, which holds vbl within 1.5 mV of vref at the CI
+corners and the crossings (scratch operating-point deck).
+
+16. vbl buffer ringing
+======================
+
+With 5 pF at the follower gate the vbl pin rang back by 10.5 % at tt and
+7.8 % at ss_cold after a 5 uA load step (step bench). 10 pF there brings it
+under 0.5 %.
+
+17. Start-up time
+=================
+
+At ss_cold the channel settled 16.7 us after the start of the supply ramp
+(`signoff sim signoff/straw_fe.toml startup --corner ss_cold`). A trace of
+the same run showed the bias core starting only near 1.55 V of supply, and
+vpb and vcn then settling with the 3 us time constant of TIA1's gate filters.
+The start-up signal now shorts those filters as well as the vref filter. A
+fixed timer then opened them, and the first cut of a detector in its place
+compared vref_raw with a fast copy of itself on one side only, so it fired
+while vref_raw fell from an overshoot. The detector is now a window on both
+sides with a dwell of about 1.2 us, and the bench gives 12.1 us at tt,
+12.9 us at ss_cold and 11.8 us at ff_hot.
+
+18. Extracted tia1 too slow to simulate
+=======================================
+
+Magic extracts every finger of tia1 as a device, about 2,100 in all, and a
+channel bench on that netlist ran for more than 23 minutes at tt without
+finishing, against 49 s on the schematic. layout/merge.py joins parallel
+fingers of the same nets, model and length into one device and keeps every
+capacitor, and signoff checks the result against the schematic and Magic's
+capacitance. The step bench then runs in under two minutes.
