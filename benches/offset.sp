@@ -6,13 +6,17 @@
 Vsup   vdd_s 0 {vdd}
 Rsup   vdd_s vdd 0.5
 
-* channel, code 6, no hit; vth starts 15 mV below vbl, ramps 30 mV up and back
+* channel, code 6, no hit; vth starts 15 mV below the rest level of out and
+* ramps 30 mV up and back, so that the toggle points stay inside the ramp
+* whatever the baseline of the sample
 .include benches/include/channel.sp
 
 .control
 save v(vbl) v(out) v(vth) v(disc_out) v(vdd)
 set thr = 0.015
 source benches/include/threshold.ngs
+let vth_start = v(out) - $thr
+alter vvth dc = $&vth_start
 alter vramp pwl = [ 0 0 5u 0 65u 30m 125u 0 ]
 tran 20n 125u 0 20n
 

@@ -2,9 +2,13 @@
 
 .param lg=0 b0=0 b1=1 b2=1 b3=0 vthv=0.68
 
-* supply with a 50 mV peak-to-peak, 50 MHz square, 1 ns edges, from 0.5 us
+* supply with a 50 mV peak-to-peak, 50 MHz square, 1 ns edges, from 0.5 us.
+* A pulse source sits at its low level before its delay, so the square is
+* gated in by a 1 ns envelope. The supply then keeps its mean through the
+* quiet window and the square.
 Vsup   vdd_s 0 {vdd}
-Vrip   vdd_r vdd_s pulse(-25m 25m 0.5u 1n 1n 9n 20n)
+Vsq    square 0 pulse(-25m 25m 0.5u 1n 1n 9n 20n)
+Brip   vdd_r vdd_s v = v(square) * min(max((time - 499n) / 1n, 0), 1)
 Rsup   vdd_r vdd 0.5
 
 * channel, code 6, threshold 10 mV below vbl
