@@ -66,11 +66,11 @@ XSLP  lowf  low_off pre   vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad
 * ------------------------------------------------------------------------------
 * Pole-zero network
 * ------------------------------------------------------------------------------
-* Rpz is 18 fixed units plus 1, 2, 4 and 8 switched units, so the code spans
-* 0.75 to 1.37 of 100 kOhm in 16 steps of 4.1 %. A segment is bypassed while
-* its bit is 0.
+* Rpz is 16 fixed units plus 1, 2, 4 and 8 switched units, 66 to 128 kOhm
+* with the switches at tt in 16 steps near 4.3 %. Cpz with its wiring sets the
+* gain and puts tt at code 6. A segment is bypassed while its bit is 0.
 
-XCPZ  pre   pzo   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=10
+XCPZ  pre   pzo   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=10 $ 1.1 pF with the 0.1 pF that the drawn pre and pzo add
 
 * fixed part
 XRP1  pre   rp1   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
@@ -88,9 +88,7 @@ XRP12 rp11  rp12  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP13 rp12  rp13  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP14 rp13  rp14  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP15 rp14  rp15  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRP16 rp15  rp16  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRP17 rp16  rp17  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRP18 rp17  seg0  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP16 rp15  seg0  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 
 * bit 0, one unit
 XRS0A seg0  seg1  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
