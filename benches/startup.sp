@@ -10,12 +10,12 @@ Rsup   vdd_s vdd 0.5
 .include benches/include/channel.sp
 
 .control
-save v(xdut.vdd_fe) v(xdut.vref) v(vbl) v(out) v(xdut.xbias.ib_tia1) v(xdut.ib_tia2) v(xdut.ib_thbuf) v(xdut.ib_disc) v(vdd)
+save v(xdut.vdd_fe) v(xdut.vref) v(vbl) v(out) v(xdut.xbias.ib_tia1) v(xdut.vpb) v(xdut.vcp) v(xdut.vcn) v(xdut.ib_tia2) v(xdut.ib_thbuf) v(xdut.ib_disc) v(vdd) v(xdut.xbias.bypass)
 tran 10n 50u 0 10n uic
 set st_band = 2m
 set st_final = 2u
 let su_worst = 0
-foreach node xdut.vdd_fe xdut.vref vbl out xdut.xbias.ib_tia1 xdut.ib_tia2 xdut.ib_thbuf xdut.ib_disc
+foreach node xdut.vdd_fe xdut.vref vbl out xdut.xbias.ib_tia1 xdut.vpb xdut.vcp xdut.vcn xdut.ib_tia2 xdut.ib_thbuf xdut.ib_disc
   let st_sig = v($node)
   source benches/include/settle.ngs
   echo $node settles at $settle_time s
@@ -25,6 +25,12 @@ foreach node xdut.vdd_fe xdut.vref vbl out xdut.xbias.ib_tia1 xdut.ib_tia2 xdut.
 end
 let settle = su_worst * 1e6
 echo settle = $&settle
+
+* The filter bypasses must have opened, or the filters would pass their noise
+meas tran bypass_end avg v(xdut.xbias.bypass) from=48u to=50u
+meas tran supply_end avg v(vdd) from=48u to=50u
+let opened = bypass_end lt 0.5 * supply_end
+echo opened = $&opened
 .endc
 
 .end

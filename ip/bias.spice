@@ -56,7 +56,7 @@ XMB5  s_rail   sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      a
 
 XMRP  ref_y    core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=8     ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMRA  ref_y    ref_x    vss      vss  sky130_fd_pr__nfet_01v8     w=40 l=2 nf=4 ad=5.8 as=7.25 pd=46.9 ps=58.6
-XMRB  ib_tia1  ref_y    ref_x    vss  sky130_fd_pr__nfet_01v8     w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.2 ps=42.4
+XMRB  ib_tia1  ref_y    ref_x    vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=46.6 ps=69.9 $ lvt and wide, so that it still conducts with 20 mV across it at ss, 1.7 V, cold
 XRR   ref_x    vss      vss           sky130_fd_pr__res_high_po   w=1.41 l=240
 XCRY  vss      ref_y    vss      vss  sky130_fd_pr__nfet_01v8     w=10 l=10    ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -75,7 +75,7 @@ XM5   ib_tia1 ib_tia1 dsrc vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=
 XR6   ib_tia1 vpb  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
 XS6N  ib_tia1 bypass vpb vss     sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS6P  ib_tia1 hold_b vpb vdd     sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XC6   vdd_fe vpb   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=8 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XC6   vdd_fe vpb   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=16 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ filter resistor noise at the load gate under 1 %
 
 * NMOS reference
 XR7   vdd_fe msrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=64
@@ -89,7 +89,7 @@ XM10  vcp_raw nref vss   vss     sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58
 XR10  vcp_raw vcp  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
 XS10N vcp_raw bypass vcp vss     sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS10P vcp_raw hold_b vcp vdd     sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XC10  vdd_fe vcp   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XC10  vdd_fe vcp   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ small, so that vcp follows its high-impedance source within a microsecond at start-up
 
 * NMOS cascode gate
 XR11  vdd_fe msrc2 vss           sky130_fd_pr__res_high_po   w=1.41 l=64
@@ -99,7 +99,7 @@ XR12  nsrc  vss    vss           sky130_fd_pr__res_high_po   w=1.41 l=120       
 XR13  vcn_raw vcn  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
 XS13N vcn_raw bypass vcn vss     sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS13P vcn_raw hold_b vcn vdd     sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XC12  vss   vcn    vss   vss     sky130_fd_pr__nfet_01v8     w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XC12  vss   vcn    vss   vss     sky130_fd_pr__nfet_01v8     w=20 l=20 m=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * ------------------------------------------------------------------------------
 * Replica
@@ -107,7 +107,7 @@ XC12  vss   vcn    vss   vss     sky130_fd_pr__nfet_01v8     w=20 l=20 m=4 ad=5.
 * TIA1's input branch at 1/16, same fingers at a sixteenth of the width, on TIA1's
 * own gates. Edit both cells together.
 
-XM1   casc     vref_raw vss      vss    sky130_fd_pr__nfet_01v8     w=180 l=0.35 nf=36 ad=26.1 as=52.2 pd=190.8 ps=381.6
+XM1   casc     vref_raw vss      vss    sky130_fd_pr__nfet_01v8     w=240 l=0.35 nf=48 ad=34.8 as=69.6 pd=254.4 ps=508.8
 XM2   vref_raw vcn      casc     vss    sky130_fd_pr__nfet_01v8     w=30  l=0.15 nf=6  ad=4.35 as=8.7  pd=31.8  ps=63.6
 XR3   vdd_fe   lsrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=5
 XM3   ldrn     vpb      lsrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=130 l=0.5  nf=65 ad=30.16 as=37.7 pd=171.6 ps=218.4
@@ -132,8 +132,9 @@ XSWP  vref_raw hold_b   vref     vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35   a
 * Settle detector
 * ------------------------------------------------------------------------------
 * The bypasses open once vref_raw has stopped moving: a 0.16 us copy of it
-* (sense) has stayed within about 15 mV of it on either side, set by the 3:2
-* pairs, for about 1.2 us, the time a small current takes to charge delay.
+* (sense) has stayed within about 40 mV of it on either side for about
+* 3.5 us, the time a small current takes to charge delay. The dwell covers the
+* rail, which recovers from the step of TIA1's current after vref_raw has settled.
 * delay is held at vss while kick is high or while vref_raw is low, so that
 * the equal inputs of an unpowered channel do not count. At the trip XMF
 * pulls delay to vdd, which latches the open state.
@@ -143,17 +144,29 @@ XRS1  vref_raw sense    vss           sky130_fd_pr__res_high_po   w=1.41 l=434  
 XCS   sense    vss           sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * window comparator, cmp_b low while sense lies above vref_raw less the
-* offset, cmp_c low while it lies below vref_raw plus the offset
+* offset, cmp_c low while it lies below vref_raw plus the offset. The 3:1
+* pairs set about 40 mV each way, several times their mismatch.
 XMKT  cmp_tail core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=8      ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA
-XMK1  cmp_a    vref_raw cmp_tail cmp_tail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMK2  cmp_b    sense    cmp_tail cmp_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMK3  cmp_a    cmp_a    vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=2      ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMK4  cmp_b    cmp_a    vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=2      ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMK1  cmp_a    vref_raw cmp_tail cmp_tail sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=4 ad=3.48 as=5.22 pd=27.5 ps=41.2
+XMK2  cmp_b    sense    cmp_tail cmp_tail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMK3  cmp_a    cmp_a    vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=4      ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMK4  cmp_b    cmp_a    vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=4      ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMKU  cmp_tail2 core_p  vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=8      ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMK5  cmp_d    sense    cmp_tail2 cmp_tail2 sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMK6  cmp_c    vref_raw cmp_tail2 cmp_tail2 sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMK7  cmp_d    cmp_d    vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=2      ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMK8  cmp_c    cmp_d    vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=2      ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMK5  cmp_d    sense    cmp_tail2 cmp_tail2 sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=4 ad=3.48 as=5.22 pd=27.5 ps=41.2
+XMK6  cmp_c    vref_raw cmp_tail2 cmp_tail2 sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMK7  cmp_d    cmp_d    vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=4      ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMK8  cmp_c    cmp_d    vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=4      ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* comparator outputs to full swing. cmp_b and cmp_c rise only to the tail,
+* 0.95 V at ff_hot, so the first inverters switch near 0.5 V.
+XKB1N ok_b     cmp_b    vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.5    ad=0.58 as=0.58 pd=4.58  ps=4.58
+XKB1P ok_b     cmp_b    vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XKB2N gate_b   ok_b     vss      vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XKB2P gate_b   ok_b     vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26  ps=2.26
+XKC1N ok_c     cmp_c    vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=0.5    ad=0.58 as=0.58 pd=4.58  ps=4.58
+XKC1P ok_c     cmp_c    vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XKC2N gate_c   ok_c     vss      vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XKC2P gate_c   ok_c     vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26  ps=2.26
 
 * guard, high while vref_raw is low
 XMG1  guard    vref_raw vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=1      ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -161,9 +174,9 @@ XMG2  guard    vss      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20  a
 
 * latch
 XMP5  charge   core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4      ad=0.29 as=0.29 pd=2.58  ps=2.58  $ 0.6 uA
-XMP6  window   cmp_b    charge   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42  $ standard Vt stays off with cmp_b high
-XMP7  delay    cmp_c    window   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
-XCD   delay    vss           sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                  $ about 1.2 us inside the window
+XMP6  window   gate_b   charge   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMP7  delay    gate_c   window   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XCD   delay    vss           sky130_fd_pr__cap_mim_m3_1 w=35 l=35                                                  $ about 3.5 us inside the window
 XMR   delay    kick     vss      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.5    ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMRG  delay    guard    vss      vss  sky130_fd_pr__nfet_01v8     w=1 l=0.5    ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMF   delay    hold     vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42

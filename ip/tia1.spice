@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 
 * input device and cascode
-XM1   casc  in    vss   vss    sky130_fd_pr__nfet_01v8     w=2880 l=0.35 nf=576  ad=417.6 as=835.2 pd=3053 ps=6106 $ moderate inversion, Cgg 4.8 pF beside 50 pF, gm near 55 mS at 2.8 mA
+XM1   casc  in    vss   vss    sky130_fd_pr__nfet_01v8     w=3840 l=0.35 nf=768  ad=556.8 as=1113.6 pd=4070 ps=8141 $ moderate inversion, Cgg 6.3 pF beside 50 pF, gm near 57 mS at 2.8 mA, gate area for 1/f
 XM2   pre   vcn   casc  vss    sky130_fd_pr__nfet_01v8     w=480  l=0.15 nf=96   ad=69.6  as=139.2 pd=508.8 ps=1017.6 $ short L keeps the casc pole far above the loop
 
 * degenerated cascoded load
@@ -54,9 +54,7 @@ XRL9  rl8   rl9   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRL10 rl9   rl10  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRL11 rl10  rl11  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRL12 rl11  rl12  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRL13 rl12  rl13  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRL14 rl13  rl14  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRL15 rl14  lowf  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRL13 rl12  lowf  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCFL  lowf  in    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=5
 * The switch sits on the pre side, so the open branch hangs on `in` through
 * its own capacitors only.
@@ -70,7 +68,7 @@ XSLP  lowf  low_off pre   vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad
 * with the switches at tt in 16 steps near 4.3 %. Cpz with its wiring sets the
 * gain and puts tt at code 6. A segment is bypassed while its bit is 0.
 
-XCPZ  pre   pzo   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=10 $ 1.1 pF with the 0.1 pF that the drawn pre and pzo add
+XCPZ  pre   pzo   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=11 $ with the 0.1 pF that the drawn pre and pzo add
 
 * fixed part
 XRP1  pre   rp1   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
@@ -86,9 +84,7 @@ XRP10 rp9   rp10  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP11 rp10  rp11  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP12 rp11  rp12  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP13 rp12  rp13  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRP14 rp13  rp14  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRP15 rp14  rp15  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRP16 rp15  seg0  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP14 rp13  seg0  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 
 * bit 0, one unit
 XRS0A seg0  seg1  vss sky130_fd_pr__res_high_po w=1.41 l=16.7

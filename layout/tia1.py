@@ -25,7 +25,7 @@ class Mos:
 # ------------------------------------------------------------------------------
 
 #                  w      l     nf    m
-INPUT       = Mos(2880,  0.35, 576,  1)     # XM1
+INPUT       = Mos(3840,  0.35, 768,  1)     # XM1
 CASCODE     = Mos(480,   0.15, 96,   1)     # XM2
 LOAD        = Mos(2080,  0.5,  1040, 1)     # XM3
 LOAD_CASC   = Mos(480,   0.35, 96,   1)     # XM4
@@ -39,8 +39,8 @@ RES_W            = 1.41                 # res_high_po unit
 RES_L            = 16.7
 LOAD_RES_UNITS   = 80                   # XR3
 RF_UNITS         = 10                   # XRF*
-RL_UNITS         = 15                   # XRL*
-RP_UNITS         = 16                   # XRP*
+RL_UNITS         = 13                   # XRL*
+RP_UNITS         = 14                   # XRP*
 SEGMENT_UNITS    = (1, 2, 4, 8)         # XRS0* to XRS3*
 SUPPLY_RES_L     = 250.0                # XRSW
 SUPPLY_RES_UNITS = 10
@@ -50,7 +50,7 @@ MIM_L     = 7.07
 CL_UNITS  = 40                          # XCL
 CF_UNITS  = 7                           # XCF
 CFL_UNITS = 5                           # XCFL
-CPZ_UNITS = 10                          # XCPZ
+CPZ_UNITS = 11                          # XCPZ
 
 # arrangement
 INPUT_ROWS     = 8
