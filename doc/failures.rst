@@ -241,3 +241,82 @@ finishing, against 49 s on the schematic. layout/merge.py joins parallel
 fingers of the same nets, model and length into one device and keeps every
 capacitor, and signoff checks the result against the schematic and Magic's
 capacitance. The step bench then runs in under two minutes.
+
+19. TIA2 noise
+==============
+
+TIA2's devices made 22 % of the output noise power at tt, 0.41 mV rms at
+out (per-device split of a .noise run at code 6). Spectra of the same run put
+70 % of that power above 30 MHz. The 7 kOhm zero resistor held the loop gain
+near 1.3 from 10 to 100 MHz, so the OTA's noise reached out up to the output
+pole, and the NMOS mirror, with about three times the noise of the lvt pair
+at equal gm, dominated the OTA's input noise. TIA2 now has a degenerated wide
+mirror, a larger pair, a filtered tail bias, and a compensation of 20 kOhm
+with 5.9 pF plus 7.3 pF at out that keeps the loop between 1 and 10 MHz and
+rolls it off above. Its devices give 0.10 mV at tt, and the channel's ENC
+fell from 1.74 to 1.26 fC on the same revision.
+
+20. Gain spread and centring
+============================
+
+The gain follows the sheet resistance, because the trim sets Rpz to td/Cpz
+and the shaping times follow R C. Process alone moves it too: ff at 27 C
+and 1.8 V reads 4.2 % under tt, ss 1.7 % over (scratch corners with nominal
+passives). Over the CI corners and the crossings the high range spans a
+ratio of about 1.44, against 1.5 for the whole window. The drawn core adds
+0.1 pF of wiring between pre and pzo to Cpz, which moved the trim by two
+codes against the schematic, so the centring was done on the extracted core.
+With Cpz of 10 units ff_hot read 389 mV/pC, and with 11 units and the
+schematic's 18 fixed string units ss_cold read 605.6 mV/pC (the design
+review's finding F1). Cpz is 11 units, the fixed string 14 units and the
+low-range resistor 13 units, which puts the low range back near 0.6 of the
+high range. The two ends of the window are then held with about 0.5 %
+margin at ff, 1.7 V, 85 C with passives low and ss, 1.9 V, -20 C with passives
+high, against the plan's 3 %. Rf and R2 on the code, which section 4 of the
+plan names, was not built.
+
+21. Jitter
+==========
+
+The jitter row, now taken behind the comparator's first stage, read 536 ps at
+tt on the landed cells. Three attempts were made on this revision, all with
+the noise bench on the extracted core unless named:
+
+- Attempt 1, input device and current. A sweep of the input device at fixed
+  current (scratch copies of the noise bench at tt) gave 474 ps at twice the
+  width, 458 at three times, 447 at three times with L = 0.35 um and 441 at
+  four times. With 2880/0.35 um and the current held by the Vgs/R reference
+  the row read 450 ps at tt (schematic).
+- Attempt 2, TIA2 (note 19), the regulated rail and the threshold buffer:
+  463 to 406 ps at tt, 423 to 366 ps at ss_cold and 616 to 514 ps at ff_hot.
+- Attempt 3, input device at 3840/0.35 um and twice the capacitance on the
+  load gate filter: 393 ps at tt, 352 ps at ss_cold and 509 ps at ff_hot.
+  Also tried and not taken: C2 of four units (390 and 486 ps at tt and
+  ff_hot, but 1.8 mV of baseline at ff, 1.9 V, -20 C with passives high), the
+  comparator's first stage at 20 MHz (no change with the new TIA2), Rf of 12
+  units (-1 %), more load degeneration (no change).
+
+A split of the noise at the comparator's first stage at ff_hot gives the input
+device 62 % (36 % of it flicker), the Rf units 8 %, the load 5 %, TIA2 2 % and
+the threshold buffer 3 %. ff_hot carries about the noise of tt but a slope of
+0.93 mV/ns against 1.24, because the shaping is 0.77 times as long and 85 C
+adds 9 % of thermal noise. With en C_T going as one over the square root of
+the input device's current, the missing 22 % at ff_hot needs about 1.5 times
+TIA1's current, near 9.5 mW at tt against the specification's 7 mW. The row
+stays open with 509 ps at ff_hot.
+
+22. Start-up detector
+=====================
+
+The design review (finding F5) found the first window comparator at
++-10 mV with 6 mV sigma per edge, so two of 120 seeds at ss_cold never opened
+the bypasses within 50 us, and at ff_hot its outputs rose only to 0.95 V,
+which left the standard-Vt charge switches on. Its finding F6 showed the
+cascode gates settling 21 us after the ramp at ss_cold, past the row, because
+the detector released them while the rail was still recovering from the
+turn-on of TIA1's current, and the bench did not watch them. The pairs are now
+3:1 (about 40 mV each way) on larger devices, the outputs go through skewed
+inverters to full swing, the dwell is 3.5 us, and the cascode gates' filter
+capacitors are smaller, so that they follow their high-impedance sources
+within a microsecond. The start-up bench now includes vpb, vcp and vcn and
+prints whether the bypasses opened, which a project row holds.
