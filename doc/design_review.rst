@@ -11,7 +11,7 @@ specification, its locked limits and the plan alone, by hand calculation with
 a linear model of the chain. The table below keeps each finding with its
 failing case, its severity, the fix taken into the plan, the bench that covers
 it and what that bench now shows on the first transistor-level channel.
-Figures are schematic figures of the runs listed in section 3.
+Figures are those of the runs listed in section 6.
 
 1. Findings
 ===========
@@ -33,25 +33,25 @@ The findings are listed below.
      - ENC, high range, tt: a differential TIA1 at 1.2 mA gives 2.8 to 3.5 fC by the chain model
      - Single cascoded NMOS input device at 2.6 mA, gain in TIA1, budget from the chain with the bench pulse
      - noise bench, enc row at every corner
-     - Cured at tt and ss_cold (1.74 and 1.36 fC), not at ff_hot (2.27 fC)
+     - Cured: 0.94 / 0.72 / 1.20 fC at tt / ss_cold / ff_hot
    * - R2
      - high
      - Jitter, 100 fC at 20 mV: slope 1.7 to 2.1 mV/ns in the high range gives 500 to 1100 ps
      - TIA1 GBW near 1 GHz, row judged in the high range, low range printed as jitter_low
      - noise bench, jitter row at every corner, jitter_low printed
-     - Not cured: 527 to 589 ps, jitter_low 754 to 934 ps
+     - Not cured at tt and ff_hot: 401 / 362 / 507 ps, jitter_low 533 / 493 / 654 ps
    * - R3
      - high
      - Gain at ff_hot, high range: 395 mV/pC against 400
      - Gain set at tt with margin to both corners, constant-gm bias on res_high_po
      - pulse bench, gain rows at every corner
-     - Cured at the CI corners: 409 to 546 mV/pC high, 256 to 330 mV/pC low. The crossings were not run, and finding C1 shows two that fail
+     - Cured at the CI corners: 418.0 to 575.8 mV/pC high, 266.9 to 346.7 mV/pC low. The crossings read 397.4 to 592.7 mV/pC high, one 0.7 % under the window (section 5, F1)
    * - R4
      - high
      - TIA1 step at ff_hot: damping 0.52 to 0.58, 10 to 15 % overshoot
      - TIA1 GBW near 1 GHz, Cf sized for damping above 0.75 with the input capacitance
      - step bench, stability_tia1 in both ranges at every corner
-     - Cured: below 0.1 % at every corner
+     - Cured: at most 0.17 % at every corner
    * - R5
      - high
      - train bench, low range: a 30 fC hit peaks at 9 mV under a 10 mV threshold
@@ -63,7 +63,7 @@ The findings are listed below.
      - startup: a 30 kHz vbl filter needs 37 to 99 us to settle
      - vbl filter at 100 to 300 kHz with a bypass closed by the start-up circuit
      - startup bench, startup row at every corner
-     - Cured: 13.3 to 16.4 us
+     - Cured: 12.3 to 14.9 us
    * - R7
      - high
      - model_agreement: a model with t2 alone is 5.9 % low
@@ -75,37 +75,37 @@ The findings are listed below.
      - A TIA2 reference away from TIA1's output level drives DC through Rpz and moves the baseline with the code
      - vbl from a 1/16 replica of TIA1's input branch
      - offset bench prints the baseline of out against vbl; pulse baseline rows
-     - Cured for the code: baseline rows at most 0.25 mV. The mismatch spread of out against vbl is 5.8 mV sigma against the 3 mV design target
+     - Cured for the code: baseline rows at most 0.92 mV. The spread of out against the vbl pin is 2.38 mV sigma over 30 samples
    * - R9
      - high
      - A follower between cascode and pre leaves 0.13 V for the load at ss_cold and ENC reaches 2.13 fC
      - No follower, pre is the cascode output, degenerated cascoded lvt load on vdd_fe
      - noise bench at ss_cold; train bench's largest hits
-     - Cured: ENC 1.36 fC at ss_cold, train amplitudes within 0.1 % up to 250 fC at tt
+     - Cured: ENC 0.72 fC at ss_cold, no train error at tt
    * - R10
      - high
      - psrr, tt: the load couples vdd into pre and Cpz/C2 carries it to out, 2.8 to 18 mV
      - vdd_fe from a native follower with its gate filtered from vdd
      - psrr bench, both rows at every corner, ripple at pre printed
-     - Not cured: 4.5 to 9.7 mV, no false pulse. The follower runs in triode at its 0.12 V drop and passes the square to vdd_fe
+     - Cured with a regulated rail in place of the follower: 0.24 to 0.58 mV, no false pulse
    * - R11
      - high
      - Jitter at tt: out alone carries 0.83 mV, more than the budget for out, thbuf and comparator
      - One noise figure at the comparator input, ENC target 1.5 fC, TIA1 at 2.6 mA
      - noise bench, jitter row
-     - Not cured: 0.71 mV at the comparator input over 1.32 mV/ns at tt
+     - Not cured: 0.49 mV at the comparator input over 1.26 mV/ns at tt
    * - R12
      - high
      - gain_high at ss_cold: a search that stops one step short gives 609 mV/pC
      - Search keeps the nearer of the two bracketing codes, 4.1 % steps, half a step budgeted
      - pulse bench gain rows; known-answer test of the search
-     - Cured: test_pz_search_finds_nearest_code passes, gain_high 546 mV/pC at ss_cold
+     - Cured: test_pz_search_finds_nearest_code passes, gain_high 575.8 mV/pC at ss_cold
    * - R13
      - high
      - pfet_01v8 pairs need 1.07 to 1.17 V of Vsg and top out near 0.45 V, below vbl
      - pfet_01v8_lvt for every input pair and every PMOS short of headroom
      - offset row; step and psrr benches at ss_cold
-     - Cured: offset sigma 2.11 mV at tt, step overshoot at most 1.1 % at every corner
+     - Cured: offset sigma 1.96 mV at tt, step overshoot at most 3.3 % at every corner
 
 One finding was not taken. The offset row has 30 samples and no corner list,
 and a reviewer read it as run at every corner. A row with samples runs at the
@@ -139,12 +139,12 @@ start-up or offset.
      - high
      - Crossing ff, 1.7 V, 85 C, passives low: TIA1 draws 4.1 mA because its bias follows the constant-gm reference, XM4 has 0.33 V of Vds against 0.37 V of Vdsat, and gain_high falls to 368 mV/pC (361 mV/pC at ss, 1.7 V, 85 C, passives low). At ff_hot XM4 keeps only 0.10 V of margin
      - Hold TIA1 near 2.6 mA over the corners, or widen XM4 for a Vdsat near 0.2 V, and keep both crossings as pulse rows
-     - Open. The crossings are run before the corners close
+     - Fixed in the bias cell: TIA1's current now comes from a Vgs/R reference, 2.6 to 3.7 mA over the CI corners and crossings. The crossings are a configuration of their own, where the high range reads 397.4 to 592.7 mV/pC. The low end misses by 0.7 % and is listed
    * - C2
      - high
      - t2 of 37 ns leaves 1.42 mV/ns at the 20 mV crossing at tt (1.23 at ss_cold) against 2.1 mV/ns, so the jitter row stays near 550 to 630 ps
      - t2 back near 20 ns with the gain recovered in Rf
-     - Open. Attempt 1 of the jitter notes (shorter t2 with faster TIA1) gave 574 to 599 ps, because the noise rose with the slope. The trade with gain in Rf was not run
+     - Not taken. t2 stays near 40 ns, because the noise at out grows as td/tau. The noise was cut at its sources instead, and the jitter row reads 401 / 362 / 507 ps, still open at ff_hot
    * - C3
      - high
      - psrr at tt: 5.8 mV at the discriminator input in the review's deck. The largest path is vdd on the well of the discriminator's input pair, and a clean supply on disc alone gives 3.0 mV
@@ -154,7 +154,7 @@ start-up or offset.
      - high
      - The rail follower has Vds equal to Vgs with a native threshold near -0.2 V, so it is in triode at every corner: 9 dB of rejection at tt and 4 dB at ff_hot instead of 30 dB. Even with C3 fixed the disturbance stays near 3.0 mV
      - Budget the rail at about 9 dB and cut pre's coupling to vdd_fe, or hold the follower's gate at least 0.25 V below vdd once C1 frees headroom
-     - Open, with the psrr rows in signoff/pending
+     - Fixed: the rail is a regulated PMOS pass device held to vdd at 50 MHz by its own gate capacitance. The psrr bench gives 0.24 to 0.58 mV at the CI corners and at most 0.92 mV at the crossings
    * - C5
      - medium
      - Switch drivers on vdd_fe give 5.5 to 6.5 kOhm per transmission gate at ss_cold against a 4.7 kOhm unit, so code 0 adds 3.6 units and bit 0 moves Rpz by 0.42 unit. The low_gain switch adds a signal-dependent 2 to 6 kOhm
@@ -164,16 +164,148 @@ start-up or offset.
      - low
      - Span of 0.71 to 1.33: at ss, 1.7 V, 85 C, passives low the best code is near 15.7, past the top; at ff, 1.7 V, 85 C it is 15
      - Back to 18 fixed units (0.75 to 1.37) once C5 is in
-     - Fixed in tia1.spice. The crossings were not run
+     - Superseded: the string now has 14 fixed units with Cpz of 11 units, and the trim lands at codes 4 to 13 over the CI corners and the crossings (rows trim_span_high and trim_span_low)
 
-3. Runs
+3. Revision 2 of the plan
+=========================
+
+Revision 2 of the plan was reviewed from the specification, its limits, the revised plan and
+the first-cut netlists. Its findings are listed below with the run that now covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Now
+   * - S1
+     - high
+     - A faster shaper raises white noise at out as td/tau, so jitter cannot be bought with slope
+     - Shaping kept long, noise removed at its sources, input device given more gm for its capacitance
+     - noise bench at every corner and crossing: ENC 0.94 / 0.72 / 1.20 fC, jitter 401 / 362 / 507 ps. The jitter row is open at tt and ff_hot (failure note 21)
+   * - S2
+     - high
+     - ENC at ff_hot, where R C of the shapers is 0.77 of typical
+     - ENC sized at ff_hot; Rf and R2 on the code named as the alternative
+     - noise bench: ENC 1.20 fC at ff_hot and at most 1.32 fC at the crossings against 2 fC. Rf and R2 on the code were not built
+   * - S3
+     - medium
+     - The replica's own bias network and small pairs give about 6 mV sigma of out against vbl
+     - Replica on TIA1's own gates in the bias cell, larger pairs, large devices as one instance
+     - offset bench, row baseline_spread: 2.38 mV sigma over 30 samples; offset row 1.96 mV sigma
+   * - S4
+     - medium
+     - out + R2 C2 d(out)/dt with the nominal R2 C2 fakes or hides TIA2's overshoot
+     - t2 fitted from the settling exponential of the same step (benches/include/unshape.ngs)
+     - step bench, row stability_tia2: 1.65 / 1.40 / 3.24 %; known-answer tests show under 1 % added to a clean loop and 53 % found behind t2
+   * - S5
+     - medium
+     - A fixed timer opens the vbl bypass near 16 us at ss_cold
+     - The bypasses open once vref_raw has stayed inside a window around a filtered copy of itself
+     - startup bench: 12.3 / 14.9 / 13.0 us, row startup_bypass shows the bypasses open at every corner
+
+4. Cases from a second review of the first plan
+===============================================
+
+Four cases found by reading the first plan held and were taken in as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The vbl pin was TIA2's bare reference node, so a load or coupled noise on it moved out by 1 + R2/Rpz times as much as the threshold
+     - TIA2's reference vref is internal, and the pin has its own buffer with a native follower, specified for 100 kOhm and 10 pF
+     - every bench loads the pin with 100 kOhm and 10 pF and sets vth from it; rows stability_vbl and baseline_spread
+   * - 2
+     - The stability rows of TIA2 and thbuf read no overshoot behind a shaping pole or a pin filter
+     - TIA2 is judged on out + t2 d(out)/dt with t2 fitted; thbuf was already stepped after its pin filter
+     - step bench; tests of unshape.ngs on known loops
+   * - 3
+     - Jitter took the noise behind the comparator's first stage and the slope ahead of it
+     - Noise and slope are both taken at the first stage's output
+     - noise bench, jitter row
+   * - 4
+     - Every row could pass with the pole-zero pins dead or miswired
+     - Rpz at DC over all 16 codes with tia1 alone, row on the smallest step between adjacent codes
+     - rpz bench, row rpz_monotonic (3.48 kOhm at least); tests of rpz_sweep.ngs with dead and swapped bits
+
+5. Review of the changes after revision 2
+=========================================
+
+The changes made after revision 2 (current reference of TIA1, TIA1's gates in the bias cell,
+the wider input device, the vbl buffer, the start-up detector, the regulated rail, the
+threshold buffer, the gain centring, the new rows and the extracted core) were reviewed by one
+reviewer from the specification and the changed plan, with its own scratch decks on the
+snapshot of the circuits. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 35 25 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Now
+   * - F1
+     - high
+     - Centring planned on schematic figures read 605.6 / 375.9 mV/pC at ss_cold on the extracted core, and 619.7 mV/pC at ss, 1.9 V, -20 C with passives high. The spread over the crossings is 1.50, the whole window
+     - Centred on the extracted core (Cpz 11, 14 fixed units, 13 low-range units), ss at 1.9 V cold added to the crossings, crossings run on the extracted core
+     - Partly fixed: the CI corners read 418.0 to 575.8 mV/pC, the crossings 397.4 to 592.7. ff, 1.7 V, 85 C with passives low stays 0.7 % low and is listed
+   * - F2
+     - medium
+     - baseline_spread at 3.21 mV sigma, mostly TIA2's input offset times its noise gain
+     - TIA2's pair enlarged to 290 um2 with a matched degenerated mirror
+     - Fixed: 2.38 mV sigma. A row on the mean of out less vbl was not added
+   * - F3
+     - medium
+     - vref 0.60 V at ff_hot squeezes TIA2's pair, 39 dB of loop gain and 5.7 mV of systematic out less vref at ff, 1.7 V, 85 C
+     - TIA2's pair well on vdd lifts its tail by 0.1 V
+     - Fixed in the new TIA2; out less vbl at rest is 2.2 to 4.8 mV over the corners and crossings, not a row
+   * - F4
+     - medium
+     - The Vgs/R reference runs out of headroom at ss, 1.7 V, -20 C with passives low, and TIA1's current moves 1.02 mA/V with the supply there
+     - XMRB made a wide lvt device
+     - Fixed: 0.43 mA/V there. TIA1's current spans 2.6 to 3.7 mA, past the plan's 15 % at the cold crossing with passives low
+   * - F5
+     - medium
+     - The window comparator was +-10 mV with 6 mV sigma per edge, two of 120 seeds never opened the bypasses, and at ff_hot its outputs did not turn the charge switches off
+     - 3:1 pairs on larger devices, skewed inverters to full swing, bypass state printed by the start-up bench
+     - Fixed; row startup_bypass. The 120-seed case was not re-run
+   * - F6
+     - low
+     - The detector released the cascode gates before the rail had recovered, so vcp and vcn settled at 21 us at ss_cold, unseen by the bench
+     - Dwell of 3.5 us, smaller capacitors on the cascode gate filters, vpb, vcp and vcn added to the start-up bench
+     - Fixed: start-up 14.9 us at ss_cold with the gates included
+   * - F7
+     - medium
+     - thbuf's offset grows to 8.3 mV at ff_hot with vth 100 mV below vbl, because the mirror's drains part
+     - Lower-Vgs mirror or a tracked drain
+     - Open. The offset row runs at tt near vbl only, and no row covers the large thresholds
+   * - F8
+     - low
+     - Budgets and stale pending rows after the changes
+     - Pending list and budgets brought to the runs
+     - Fixed in signoff/pending. The noise at the comparator input is 0.49 mV at tt against the 0.44 mV target
+
+6. Runs
 =======
 
-The column "Now" quotes these schematic runs of the channel as it stands:
+The column "Now" of sections 2 to 5 quotes these runs of this revision, with tia1 extracted
+from its layout and the other blocks from their schematics:
 
-- ``signoff sim signoff/straw_fe.toml pulse psrr noise step --corner tt,ss_cold,ff_hot``
-- ``signoff sim signoff/straw_fe.toml offset train power startup --corner tt``
-- ``signoff sim signoff/straw_fe.toml walk double startup --corner tt,ss_cold,ff_hot``
+- ``signoff run signoff/straw_fe.toml`` (CI corners tt, ss_cold and ff_hot, 30 mismatch samples
+  for the offset bench)
+- ``signoff run signoff/crossings.toml`` (the crossings, pulse, noise and psrr benches)
+- ``signoff run signoff/tia1.toml`` (DRC, LVS and the transimpedance of the drawn core)
 
-The crossings of section 8 of the plan were not run, except by the review of
-section 2 in its own decks.
+The design review of section 5 worked on a snapshot taken before the centring, the new TIA2 and
+the start-up changes were final, in its own scratch decks.
