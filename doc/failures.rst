@@ -320,3 +320,17 @@ inverters to full swing, the dwell is 3.5 us, and the cascode gates' filter
 capacitors are smaller, so that they follow their high-impedance sources
 within a microsecond. The start-up bench now includes vpb, vcp and vcn and
 prints whether the bypasses opened, which a project row holds.
+
+23. Bench faults found with the new rail
+========================================
+
+Two bench faults were found while the rail and the threshold buffer were
+redesigned, and were mended before the figures of this revision were taken.
+
+- The psrr bench's pulse source sat at its low level, 25 mV under the supply,
+  until the square started, so every run also measured a 25 mV step of the
+  supply's mean. The figures of notes 7 and 8 include it. The square is now
+  gated in by a 1 ns envelope and the mean stays put.
+- The offset bench started its 30 mV threshold ramp 15 mV below vbl, so a
+  sample whose out sat 12 mV above vbl toggled outside the ramp and gave no
+  value. The ramp now starts 15 mV below the rest level of out.
