@@ -40,6 +40,10 @@ def run_case(name, tmp_path, params=None, replace=None):
     return result.returncode, figures
 
 
+def second_order_overshoot(zeta):
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+
+
 def alpha(t, start, amplitude, width=30e-9):
     if t <= start:
         return 0.0
@@ -204,8 +208,7 @@ def test_threshold_fails_on_low_vbl(tmp_path):
 def test_overshoot_of_second_order_step(tmp_path, size, zeta):
     code, fig = run_case("step_response.sp", tmp_path, params={"dv": size, "zeta": zeta})
     assert code == 0
-    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
-    assert fig["overshoot"] == pytest.approx(expected, rel=0.01)
+    assert fig["overshoot"] == pytest.approx(second_order_overshoot(zeta), rel=0.01)
 
 
 def test_overshoot_zero_for_first_order_step(tmp_path):
@@ -223,10 +226,6 @@ def test_overshoot_fails_without_step(tmp_path):
 # ------------------------------------------------------------------------------
 # unshape.ngs
 # ------------------------------------------------------------------------------
-
-def second_order_overshoot(zeta):
-    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
-
 
 @pytest.mark.parametrize("size", ["10m", "-10m"])
 @pytest.mark.parametrize("t2, t2_value", [("20n", 20e-9), ("37n", 37e-9)])
@@ -413,3 +412,44 @@ def test_toggle_fails_without_fall(tmp_path):
     code, fig = run_case("toggle_fake.sp", tmp_path, params={"t_off": "200u"})
     assert code != 0
     assert "offset" not in fig
+
+
+# ------------------------------------------------------------------------------
+# layout/merge.py
+# ------------------------------------------------------------------------------
+
+def merge_case(tmp_path, text=None):
+    source = tmp_path / "in.spice"
+    source.write_text(text if text is not None else (CASES / "extracted_fake.spice").read_text())
+    merged = tmp_path / "out.spice"
+    result = subprocess.run(["python3", str(ROOT / "layout" / "merge.py"), str(source), str(merged), "tia1"],
+                            capture_output=True, text=True, timeout=60)
+    return result.returncode, merged.read_text() if merged.exists() else ""
+
+
+def test_merge_joins_parallel_fingers(tmp_path):
+    code, text = merge_case(tmp_path)
+    assert code == 0
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
+    fets = [d for d in devices if "nfet" in " ".join(d)]
+    assert len(fets) == 2
+    short = [d for d in fets if "l=0.35" in d][0]
+    assert "w=10" in short and "nf=2" in short
+    assert "ad=1.45" in short and "as=1.45" in short
+    long = [d for d in fets if "l=0.5" in d][0]
+    assert "w=5" in long and "nf=1" in long
+    resistors = [d for d in devices if "res_high_po" in " ".join(d)]
+    assert len(resistors) == 1 and "m=2" in resistors[0]
+    assert sum("cap_mim" in " ".join(d) for d in devices) == 2
+    assert "Cw0 pre in 1.5e-14" in text
+
+
+def test_merge_fails_without_the_cell(tmp_path):
+    code, _ = merge_case(tmp_path, (CASES / "extracted_fake.spice").read_text().replace("tia1", "tia2"))
+    assert code != 0
+
+
+def test_merge_fails_on_a_device_without_model(tmp_path):
+    text = (CASES / "extracted_fake.spice").read_text().replace("sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5", "nfet w=5 l=0.5")
+    code, _ = merge_case(tmp_path, text)
+    assert code != 0
