@@ -5,15 +5,17 @@
 CONFIG     := signoff/straw_fe.toml
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
+PARAMS     ?= model/params/tt.params
+MODEL_RUN  := build/model
 
-.PHONY: sim test signoff pending measure-tests layout extract plots model clean
+.PHONY: sim test signoff pending measure-tests layout extract plots model params linearity poisson clean
 
 # pulse bench of the whole channel at the typical corner
 sim:
 	signoff sim $(CONFIG) pulse --corner tt
 
 # what CI runs: sign-off of every configuration, the open list, own tests
-test: signoff pending measure-tests
+test: model signoff pending measure-tests
 
 signoff: extract
 	@for config in signoff/*.toml; do \
@@ -43,10 +45,25 @@ extract: layout
 plots: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/tia1.gds doc/plots/tia1_layout.png
 
-# not built yet, listed in signoff/pending
+# self-checking testbench of the real-number model, under both simulators
 model:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+	mkdir -p $(MODEL_RUN)
+	iverilog -g2012 -s tb_straw_fe -o $(MODEL_RUN)/tb_straw_fe.vvp model/straw_fe_model.sv model/tb_straw_fe.sv
+	vvp -n $(MODEL_RUN)/tb_straw_fe.vvp +params=tests/cases/model_ideal.params
+	verilator --binary --timing --no-sched-zero-delay -j 1 --Mdir $(MODEL_RUN)/tb_obj -o tb_straw_fe \
+	  --top-module tb_straw_fe model/straw_fe_model.sv model/tb_straw_fe.sv >$(MODEL_RUN)/verilator.log
+	$(MODEL_RUN)/tb_obj/tb_straw_fe +params=tests/cases/model_ideal.params
+
+# typical parameters of the model from the last signoff run
+params:
+	cp build/signoff/straw_fe/spec/model/tt/params.txt $(PARAMS)
+
+# long model records, kept out of CI
+linearity:
+	$(PYTHON) model/records.py linearity --params $(PARAMS)
+
+poisson:
+	$(PYTHON) model/records.py poisson --params $(PARAMS)
 
 clean:
 	rm -rf build

@@ -48,6 +48,13 @@ foreach lgv 0 1
   noise v(out) vvth dec 20 1k 1g
   let enc_fc = onoise_total / $gain_vc * 1e15
   set enc_fc = $&enc_fc
+  * the datasheet's output noise curve, in the plot before the totals
+  if $lgv = 0
+    set noise_plot = $curplot
+    setplot previous
+    wrdata noise_out_high.txt onoise_spectrum
+    setplot $noise_plot
+  end
   noise v(xdut.xdisc.first_p, xdut.xdisc.first_n) vvth dec 20 1k 1g
   set first_noise = $&onoise_total
 

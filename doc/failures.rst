@@ -334,3 +334,32 @@ redesigned, and were mended before the figures of this revision were taken.
 - The offset bench started its 30 mV threshold ramp 15 mV below vbl, so a
   sample whose out sat 12 mV above vbl toggled outside the ramp and gave no
   value. The ramp now starts 15 mV below the rest level of out.
+
+24. Model time frozen under Verilator
+=====================================
+
+The first build of the model's testbench passed under Icarus and failed seven
+of its thirteen checks under Verilator, with the tail 350 ns after each hit
+still at the peak (`make model`, scratch copy). Verilator 5.046 folds
+`$realtime * 1e-9` in one expression to zero, so the tick time and the hit
+times of the detector stayed at zero and the sections never advanced. A
+small case printed 5e-11 through a real variable and 0 for the bare product.
+The model now reads the time through a variable, and both simulators give
+the same peaks to the last digit printed (model bench, sim_spread 0 at the
+three corners).
+
+25. Shaper fit of the model
+===========================
+
+The first model bench fitted out per pre as one zero over three poles from
+10 kHz to 200 MHz and stopped at tt with a negative pole-zero time constant
+(`signoff sim signoff/straw_fe.toml model --corner tt`). TIA2's loop shapes
+the pulse between 1 and 10 MHz and rolls off above 20 MHz with more than one
+pole, so that product is not of that order over the band, and the fit put
+its zero and poles where they do not belong. TIA2 is now fitted on its own,
+in place, from a current drawn at pzo, below 15 MHz (worst deviation 6 %),
+the pole-zero pair from the remaining ratio below 10 MHz (4 %) and TIA1 below
+30 MHz (2 %). The peaks then agree within 0.07 % at tt, 0.65 % at ss_cold and
+0.96 % at ff_hot (same command, with `--corner ss_cold,ff_hot`). The real
+pole that the fit calls t2 lies near 7 ns, because R2 C2 (37 ns) merges with
+the loop into a complex pair near 5 MHz.

@@ -1,0 +1,248 @@
+# ------------------------------------------------------------------------------
+# test_model.py    Known-answer tests of the model fit and bench
+# ------------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench  # noqa: E402
+import fit  # noqa: E402
+import sim  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FREQ = np.logspace(4, 9, 101)
+S = 2j * np.pi * FREQ
+
+
+# ------------------------------------------------------------------------------
+# Rational fits
+# ------------------------------------------------------------------------------
+
+def test_tia1_fit_returns_the_section():
+    z = 41e3 / (1 + 39e-9 * S + 290e-18 * S ** 2)
+    result = fit.fit_tia1(FREQ, z)
+    assert result["r1"] == pytest.approx(41e3, rel=1e-6)
+    assert result["a1"] == pytest.approx(39e-9, rel=1e-6)
+    assert result["a2"] == pytest.approx(290e-18, rel=1e-6)
+    assert result["error"] < 1e-6
+
+
+def test_tia1_fit_refuses_an_inverted_transfer():
+    z = -41e3 / (1 + 39e-9 * S + 290e-18 * S ** 2)
+    with pytest.raises(fit.FitError):
+        fit.fit_tia1(FREQ, z)
+
+
+@pytest.mark.parametrize("loop", [(3e-9, 1.5e-18), (4.0e-9, 3.0e-18)])
+def test_tia2_fit_splits_t2_from_the_loop(loop):
+    b1, b2 = loop
+    z = -124e3 / ((1 + 37e-9 * S) * (1 + b1 * S + b2 * S ** 2))
+    result = fit.fit_tia2(FREQ, z, high=1e9)
+    assert result["r2"] == pytest.approx(124e3, rel=1e-6)
+    assert result["t2"] == pytest.approx(37e-9, rel=1e-6)
+    assert result["b1"] == pytest.approx(b1, rel=1e-5)
+    assert result["b2"] == pytest.approx(b2, rel=1e-5)
+    assert result["delay"] == pytest.approx(37e-9 + b1, rel=1e-6)
+
+
+def test_tia2_fit_refuses_a_positive_transimpedance():
+    z = 124e3 / ((1 + 37e-9 * S) * (1 + 3e-9 * S + 1.5e-18 * S ** 2))
+    with pytest.raises(fit.FitError):
+        fit.fit_tia2(FREQ, z, high=1e9)
+
+
+@pytest.mark.parametrize("poles", [(37e-9, 3e-9, 0.5e-9), (0.5e-9, 3e-9, 37e-9)])
+def test_split_cubic_takes_the_slowest_real_pole_in_either_order(poles):
+    den = np.array([1.0])
+    for tau in poles:
+        den = np.convolve(den, [1.0, tau])
+    t2, b1, b2 = fit.split_cubic(den)
+    assert t2 == pytest.approx(37e-9, rel=1e-9)
+    assert b1 == pytest.approx(3.5e-9, rel=1e-9)
+    assert b2 == pytest.approx(1.5e-18, rel=1e-9)
+
+
+def test_split_cubic_refuses_a_right_half_plane_pole():
+    den = np.convolve(np.convolve([1.0, 37e-9], [1.0, -3e-9]), [1.0, 0.5e-9])
+    with pytest.raises(fit.FitError):
+        fit.split_cubic(den)
+
+
+def test_pole_zero_fit_returns_rpz_cpz():
+    y = (1 + 100e-9 * S) / 85e3
+    result = fit.fit_pole_zero(FREQ, y, 85e3)
+    assert result["tz"] == pytest.approx(100e-9, rel=1e-6)
+    assert result["cpz"] == pytest.approx(100e-9 / 85e3, rel=1e-6)
+    assert result["r_ac"] == pytest.approx(85e3, rel=1e-6)
+
+
+def test_pole_zero_fit_refuses_a_negative_time_constant():
+    y = (1 - 100e-9 * S) / 85e3
+    with pytest.raises(fit.FitError):
+        fit.fit_pole_zero(FREQ, y, 85e3)
+
+
+def test_fit_refuses_garbled_data():
+    z = 41e3 / (1 + 39e-9 * S)
+    z[10] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_rational(FREQ, z, 0, 2)
+    with pytest.raises(fit.FitError):
+        fit.fit_rational(FREQ[:-1], z[:50], 0, 2)
+    with pytest.raises(fit.FitError):
+        fit.band(FREQ, z, 1e3, 2e3)
+
+
+# ------------------------------------------------------------------------------
+# Bench arithmetic
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("icarus", "verilator"), ("verilator", "icarus")])
+def test_peak_error_is_the_worst_range_and_simulator(order):
+    chain = {"high": 0.050, "low": 0.030}
+    model = {order[0]: {"high": 0.051, "low": 0.030},
+             order[1]: {"high": 0.050, "low": 0.0285}}
+    assert bench.peak_error(chain, model) == pytest.approx(5.0)
+
+
+def test_peak_error_refuses_a_missing_peak_and_a_dead_chain():
+    with pytest.raises(bench.BenchError):
+        bench.peak_error({"high": 0.05, "low": 0.03}, {"icarus": {"high": 0.05}})
+    with pytest.raises(bench.BenchError):
+        bench.peak_error({"high": 0.0}, {"icarus": {"high": 0.05}})
+
+
+@pytest.mark.parametrize("order", [("icarus", "verilator"), ("verilator", "icarus")])
+def test_spread_is_the_largest_difference(order):
+    model = {order[0]: {"high": 0.0500, "low": 0.0300},
+             order[1]: {"high": 0.0500, "low": 0.0303}}
+    assert bench.spread(model) == pytest.approx(0.3 / 30.15 * 100, rel=1e-9)
+
+
+def test_spread_needs_two_simulators():
+    with pytest.raises(bench.BenchError):
+        bench.spread({"icarus": {"high": 0.05}})
+
+
+def test_rpz_codes_reads_all_sixteen():
+    text = "\n".join(f"rpz at code {c} is {58e3 + c * 4e3:g} Ohm" for c in range(16))
+    values = bench.rpz_codes("noise\n" + text)
+    assert values[0] == 58e3 and values[15] == 118e3 and values[7] == 86e3
+
+
+def test_rpz_codes_refuses_a_missing_code():
+    text = "\n".join(f"rpz at code {c} is 1e4 Ohm" for c in range(16) if c != 9)
+    with pytest.raises(bench.BenchError):
+        bench.rpz_codes(text)
+
+
+def test_figures_reads_and_refuses():
+    found = bench.figures("gain = 1.5\nnoise\npeak_high = 2e-3\n", ["gain", "peak_high"], "x")
+    assert found["gain"] == [1.5] and found["peak_high"] == [2e-3]
+    with pytest.raises(bench.BenchError):
+        bench.figures("gain = 1.5\n", ["gain", "peak_high"], "x")
+    with pytest.raises(bench.BenchError):
+        bench.figures("gain = 1.5x\n", ["gain"], "x")
+
+
+def test_read_columns_refuses_the_wrong_shape(tmp_path):
+    path = tmp_path / "ac.txt"
+    np.savetxt(path, np.ones((30, 3)))
+    assert bench.read_columns(path, 3).shape == (30, 3)
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(path, 6)
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(tmp_path / "none.txt", 3)
+
+
+def test_compose_puts_the_corner_ahead_and_makes_includes_absolute(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("* title\n.include benches/include/channel.sp\nR1 a 0 1k\n.end\n")
+    text = bench.compose(deck, "/h.spice", "/n.spice").splitlines()
+    assert text[:3] == ["* title", ".include /h.spice", ".include /n.spice"]
+    assert text[3] == f".include {ROOT / 'benches/include/channel.sp'}"
+
+
+# ------------------------------------------------------------------------------
+# Parameter file against the model
+# ------------------------------------------------------------------------------
+
+def ideal_params():
+    params = {}
+    for line in (CASES / "model_ideal.params").read_text().splitlines():
+        if line and not line.startswith("#"):
+            name, value = line.split()
+            params[name] = float(value)
+    return params
+
+
+def analytic_peak(p, q, r1, a1, code):
+    taus = [p["td"], a1, p["t2"]]
+    tz = p[f"rpz_{code}"] * p["cpz"]
+    amplitude = q * r1 * p["r2"] / p[f"rpz_{code}"]
+
+    def value(t):
+        total = 0.0
+        for k, tk in enumerate(taus):
+            den = tk
+            for j, tj in enumerate(taus):
+                if j != k:
+                    den *= 1 - tj / tk
+            total += (1 - tz / tk) * math.exp(-t / tk) / den
+        return amplitude * total
+    return max(value(n * 0.01e-9) for n in range(1, 40000))
+
+
+def test_written_parameters_drive_the_model(tmp_path):
+    p = ideal_params()
+    bench.write_params(tmp_path / "params.txt", p, "test")
+    hits, _, _ = sim.model_hits("icarus", tmp_path / "params.txt",
+                                [(200.0, 100.0, 0, 7), (2200.0, 100.0, 1, 7)], tmp_path)
+    assert hits[0]["peak"] == pytest.approx(
+        analytic_peak(p, 100e-15, p["r1_high"], p["a1_high"], 7), rel=2e-3)
+    assert hits[1]["peak"] == pytest.approx(
+        analytic_peak(p, 100e-15, p["r1_low"], p["a1_low"], 7), rel=2e-3)
+
+
+def test_write_params_refuses_a_missing_parameter(tmp_path):
+    p = ideal_params()
+    del p["cpz"]
+    with pytest.raises(bench.BenchError):
+        bench.write_params(tmp_path / "params.txt", p, "test")
+
+
+@pytest.mark.parametrize("edit", ["drop", "duplicate", "unknown", "garble"])
+def test_model_refuses_a_bad_parameter_file(tmp_path, edit):
+    lines = (CASES / "model_ideal.params").read_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("cpz"))
+    if edit == "drop":
+        del lines[index]
+    elif edit == "duplicate":
+        lines.append(lines[index])
+    elif edit == "unknown":
+        lines.append("cpzz 1e-12")
+    else:
+        lines[index] = "cpz one-picofarad"
+    path = tmp_path / "bad.params"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(sim.SimError):
+        sim.model_hits("icarus", path, [(200.0, 100.0, 0, 7)], tmp_path)
+
+
+def test_hits_output_refuses_garbled_lines(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text("hit 0 200.0 100 0 7 0.05\nrise 212.6\n")
+    hits, rises, falls = sim.read_hits_output(path)
+    assert hits[0]["peak"] == 0.05 and rises == [212.6] and falls == []
+    path.write_text("hit 0 200.0 100 0 7 0.05\nrise soon\n")
+    with pytest.raises(sim.SimError):
+        sim.read_hits_output(path)
+    with pytest.raises(sim.SimError):
+        sim.read_hits_output(tmp_path / "none.txt")
