@@ -54,13 +54,17 @@ model:
 	  --top-module tb_straw_fe model/straw_fe_model.sv model/tb_straw_fe.sv >$(MODEL_RUN)/verilator.log
 	$(MODEL_RUN)/tb_obj/tb_straw_fe +params=tests/cases/model_ideal.params
 
-# typical parameters of the model from the last signoff run
+# the model's parameters at the three corners, from the last signoff run
 params:
-	cp build/signoff/straw_fe/spec/model/tt/params.txt $(PARAMS)
+	mkdir -p model/params
+	for corner in tt ss_cold ff_hot; do \
+	  cp build/signoff/straw_fe/spec/model/$$corner/params.txt model/params/$$corner.params || exit 1; \
+	done
 
-# long model records, kept out of CI
+# long records, kept out of CI: the model's, and the transistors' at tt
 linearity:
 	$(PYTHON) model/records.py linearity --params $(PARAMS)
+	signoff sim model/records.toml linearity --corner tt
 
 poisson:
 	$(PYTHON) model/records.py poisson --params $(PARAMS)

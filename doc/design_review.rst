@@ -296,10 +296,59 @@ snapshot of the circuits. Its findings are listed below.
      - Pending list and budgets brought to the runs
      - Fixed in signoff/pending. The noise at the comparator input is 0.49 mV at tt against the 0.44 mV target
 
-6. Runs
+6. Review of the model and its bench
+====================================
+
+The real-number model, its testbench, the model bench, the long records and
+the planted C2 fault were reviewed by one reviewer who had read only the
+specification and the plan. It worked its cases in a private copy, with
+wrong copies of the model, edited parameter files and the model bench at
+ff_hot. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 35 25 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Now
+   * - M1
+     - high
+     - The known answers never used the detector's rise or a second-order section. A model that ignored the rise (charge over td) passed the testbench and 81 tests and agreed within 3.98 % at ff_hot, under the 5 % row. A sign slip in the biquad killed the model and still passed the testbench
+     - A second known-answer case, tests/cases/model_shaped.params (6 ns rise, second-order TIA1, TIA2's loop), against a convolution of the rational transfer with the detector pulse, in both simulators, peak to 0.2 % and shape to 0.3 % of the peak
+     - Fixed, tests/test_model.py. The two wrong copies give +3.0 % and -100 % against the 0.2 % tolerance
+   * - M2
+     - medium
+     - The parameter t2 is the fitted cubic's one real pole, 3.7 ns at ff_hot and 6.9 ns at tt, not R2 C2 (33 to 37 ns), and lies above the 15 MHz band at ff_hot
+     - Documented in the fit and the datasheet. t2 + b1, the section's first moment, printed as tia2_delay, follows R2 C2. The product of the sections is what the model needs
+     - Open as a naming matter, no figure depends on t2 alone. The real pole is extrapolated at ff_hot
+   * - M3
+     - high
+     - The Poisson score credited one discriminator pulse to two hits: hits at 0 and 5 ns with one rise at 12 ns counted as two detected
+     - One-to-one matching of rises to hits, missed hits split into those whose charge cannot cross the threshold and those lost to pile-up, window 100 ns because a low-range hit near the threshold fires 60 ns after it
+     - Fixed, tests/test_records.py holds the reviewer's cases
+   * - M4
+     - medium
+     - The records ran on the known-answer file with code 7 in both ranges, so the thresholds were 12 mV higher than named, and the model's linearity is exact by construction
+     - Records default to model/params/tt.params with the trimmed codes that the bench writes into the file, and make linearity runs the transistor chain at tt beside the model
+     - Fixed, section 6.1 of the datasheet
+   * - M5
+     - medium
+     - The testbench took its expected values from the model's own parsed variables, so a swap of r1_high and r1_low in the model's reader passed the peak and tail checks
+     - The testbench reads the parameter file itself
+     - Fixed, make model
+   * - M6
+     - low
+     - The C2 fault leaves the model's gain window at tt (645 mV/pC) but not at ff_hot (497 mV/pC), which its patch did not say
+     - Patch text corrected
+     - The fault is caught at tt and ss_cold
+
+7. Runs
 =======
 
-The column "Now" of sections 2 to 5 quotes these runs of this revision, with tia1 extracted
+The column "Now" of sections 2 to 6 quotes these runs of this revision, with tia1 extracted
 from its layout and the other blocks from their schematics:
 
 - ``signoff run signoff/straw_fe.toml`` (CI corners tt, ss_cold and ff_hot, 30 mismatch samples

@@ -363,3 +363,17 @@ the pole-zero pair from the remaining ratio below 10 MHz (4 %) and TIA1 below
 0.96 % at ff_hot (same command, with `--corner ss_cold,ff_hot`). The real
 pole that the fit calls t2 lies near 7 ns, because R2 C2 (37 ns) merges with
 the loop into a complex pair near 5 MHz.
+
+26. Poisson record scoring
+==========================
+
+The review of the model (finding M3) showed that the first Poisson record
+credited one discriminator pulse to every hit whose 60 ns window held it, so
+two hits 5 ns apart with one pulse counted as two detections, and that the
+window was too short for a low-range hit near the threshold, which fires
+about 60 ns after the hit with the comparator's delay. The first record at
+tt gave 155 % errors in the low range at 20 mV for that reason. Rises are now
+matched one to one, the window is 100 ns, and the missed hits are split into
+those whose charge cannot cross the threshold on its own and those lost to
+pile-up. The record also ran on the known-answer parameter file (finding M4)
+and now takes the fitted file of the typical corner with its trimmed codes.

@@ -93,7 +93,9 @@ def split_cubic(den):
     """Split 1 + d1 s + d2 s^2 + d3 s^3 into (1 + s t2)(1 + b1 s + b2 s^2).
 
     t2 is the slowest real pole. The rest gives b1 and b2, real whether its
-    roots are a complex pair or two real poles.
+    roots are a complex pair or two real poles. Where R2 C2 and the loop
+    merge into a complex pair, the one real pole left is a fast one, so t2
+    is then not R2 C2; t2 + b1, the section's first moment, still follows it.
     """
     d0, d1, d2, d3 = den
     if d3 <= 0:

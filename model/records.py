@@ -17,11 +17,10 @@ import sim
 
 ROOT = sim.ROOT
 RECORDS = ROOT / "build" / "records"
-DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_ideal.params"
+DEFAULT_PARAMS = ROOT / "model" / "params" / "tt.params"
 SIMULATOR = "verilator"
 
 RANGES = (("high", 0), ("low", 1))
-DEFAULT_CODE = 7
 FIRST_HIT = 2000.0                                          # ns
 
 LINEARITY_CHARGES = (10, 20, 50, 100, 150, 200, 300, 400)   # fC
@@ -33,7 +32,9 @@ POISSON_THRESHOLDS = (0.010, 0.020)                         # V below vbl
 POISSON_CHARGE = 100.0                                      # fC
 POISSON_SPREAD = (30.0, 300.0)                              # fC, log-uniform
 DEFAULT_SEED = 1
-WINDOW = 60.0                                               # ns
+# a low-range hit near the threshold fires close to its peak, about 60 ns
+# after the hit with the comparator's delay, so the window leaves margin
+WINDOW = 100.0                                              # ns
 MAX_JOBS = 4
 
 # hits.sv drives each hit as a 1 ps pulse on a 1 ps grid, so two hits closer
@@ -81,8 +82,12 @@ def line_fit(charges, peaks):
 
 
 def match_rises(hit_times, rises, window=WINDOW):
-    """Count hits with no rise, with two or more rises in [t, t + window),
-    and rises in no hit's window."""
+    """Match every disc_out rise to at most one hit whose [t, t + window) holds it.
+
+    Rises are taken in time order by the earliest unmatched hit that holds
+    them, which gives a largest matching because every window has the same
+    length. Hits left over are missed and rises left over are extra.
+    """
     hit_times = _vector(hit_times, "hit times")
     rises = _vector(rises, "rises") if len(rises) else numpy.zeros(0)
     if not window > 0:
@@ -92,21 +97,26 @@ def match_rises(hit_times, rises, window=WINDOW):
     if numpy.any(numpy.diff(rises) < 0):
         raise ValueError("rises out of order")
 
-    inside = (numpy.searchsorted(rises, hit_times + window, side="left")
-              - numpy.searchsorted(rises, hit_times, side="left"))
-    missed = int(numpy.count_nonzero(inside == 0))
-    multiple = int(numpy.count_nonzero(inside >= 2))
+    count = hit_times.size
+    matched = numpy.zeros(count, dtype=bool)
+    first = 0
+    extra = 0
+    for rise in rises:
+        while first < count and hit_times[first] + window <= rise:
+            first += 1
+        index = first
+        while index < count and hit_times[index] <= rise and matched[index]:
+            index += 1
+        if index < count and hit_times[index] <= rise:
+            matched[index] = True
+        else:
+            extra += 1
 
-    # windows share one length, so only the latest hit at or before a rise
-    # can hold it
-    latest = numpy.searchsorted(hit_times, rises, side="right") - 1
-    held = (latest >= 0) & (rises < hit_times[numpy.maximum(latest, 0)] + window)
-    extra = int(numpy.count_nonzero(~held))
-
-    errors = missed + extra + multiple
-    return {"hits": int(hit_times.size), "detected": int(hit_times.size) - missed - multiple,
-            "missed": missed, "extra": extra, "multiple": multiple,
-            "errors": errors, "error_rate": errors / hit_times.size}
+    missed = int(count - numpy.count_nonzero(matched))
+    errors = missed + extra
+    return {"hits": int(count), "detected": int(count) - missed, "missed": missed,
+            "extra": extra, "errors": errors, "error_rate": errors / count,
+            "missed_at": [int(k) for k in numpy.flatnonzero(~matched)]}
 
 
 def poisson_train(count, seed, rate=POISSON_RATE, first=FIRST_HIT, spread=POISSON_SPREAD):
@@ -154,11 +164,64 @@ def score_linearity(sent, output):
     return fit
 
 
-def score_poisson(sent, output, window=WINDOW):
-    """Error counts of one train from the model's (hits, rises, falls)."""
+def score_poisson(sent, output, window=WINDOW, reach=None):
+    """Error counts of one train from the model's (hits, rises, falls).
+
+    reach, the smallest charge (fC) that crosses the threshold on its own,
+    splits the missed hits into those below it and those lost to pile-up.
+    """
     hits, rises, _ = output
     check_hits(sent, hits)
-    return match_rises([t for t, _, _, _ in sent], rises, window)
+    score = match_rises([t for t, _, _, _ in sent], rises, window)
+    if reach is not None:
+        if not reach > 0:
+            raise ValueError(f"threshold charge {reach} fC")
+        below = sum(1 for k in score["missed_at"] if sent[k][1] < reach)
+        score["below"] = below
+        score["pileup_rate"] = (score["missed"] - below + score["extra"]) / score["hits"]
+    return score
+
+
+def threshold_charge(params, threshold, gain):
+    """Charge (fC) whose isolated peak just fires the comparator.
+
+    gain is the model's isolated peak per charge (V/fC) in the range. out
+    sits baseline - vbl above the pin that vth is set from, and the
+    comparator fires at its offset plus half its hysteresis.
+    """
+    if not gain > 0:
+        raise ValueError(f"gain {gain} V/fC")
+    level = (threshold + params["baseline"] - params["vbl"] + params["cmp_offset"]
+             + params["cmp_hysteresis"] / 2)
+    if not level > 0:
+        raise ValueError(f"effective threshold {level} V")
+    return level / gain
+
+
+def read_params(path):
+    """name: value of a model parameter file, with its trimmed codes if it holds them."""
+    values, codes = {}, {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if line.startswith("# trimmed codes:"):
+            try:
+                for part in line.split(":", 1)[1].split(","):
+                    name, code = part.split()
+                    codes[name] = int(code)
+            except ValueError:
+                raise ValueError(f"{path}:{number}: unreadable code line {line!r}") from None
+            continue
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            name, value = fields
+            values[name] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unreadable line {line!r}") from None
+    for name in ("baseline", "vbl", "cmp_offset", "cmp_hysteresis"):
+        if name not in values:
+            raise ValueError(f"{path}: no {name}")
+    return values, codes
 
 
 # ------------------------------------------------------------------------------
@@ -170,8 +233,8 @@ def linearity_list(low, code, charges=LINEARITY_CHARGES):
             for k, q in enumerate(charges)]
 
 
-def poisson_cases(count, seed, code):
-    """(name, threshold, hit list) of every Poisson case."""
+def poisson_cases(count, seed, codes):
+    """(name, threshold, hit list) of every Poisson case, codes keyed by range."""
     times, spread = poisson_train(count, seed)
     charge_sets = (("100fC", numpy.full(count, POISSON_CHARGE)), ("30to300fC", spread))
     cases = []
@@ -179,7 +242,8 @@ def poisson_cases(count, seed, code):
         for threshold in POISSON_THRESHOLDS:
             for set_name, charges in charge_sets:
                 name = f"{range_name}_{threshold * 1e3:.0f}mV_{set_name}"
-                sent = [(float(t), float(q), low, code) for t, q in zip(times, charges)]
+                sent = [(float(t), float(q), low, codes[range_name])
+                        for t, q in zip(times, charges)]
                 cases.append((name, threshold, sent))
     return cases
 
@@ -188,12 +252,15 @@ def poisson_cases(count, seed, code):
 # Runs
 # ------------------------------------------------------------------------------
 
-def check_inputs(params, code):
+def check_inputs(params, codes):
     params = pathlib.Path(params)
     if not params.is_file():
         raise ValueError(f"no parameter file {params}")
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 15:
-        raise ValueError(f"pole-zero code {code!r}, expected 0 to 15")
+    if sorted(codes) != sorted(name for name, _ in RANGES):
+        raise ValueError(f"pole-zero codes {codes!r}, one for each range expected")
+    for code in codes.values():
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 15:
+            raise ValueError(f"pole-zero code {code!r}, expected 0 to 15")
     return params
 
 
@@ -201,16 +268,29 @@ def build_model(workdir):
     return sim.build(SIMULATOR, "hits", [sim.MODEL, ROOT / "model" / "hits.sv"], workdir)
 
 
-def run_linearity(command, params, code, workdir, charges=LINEARITY_CHARGES):
+def run_linearity(command, params, codes, workdir, charges=LINEARITY_CHARGES):
     """Fit of each range, keyed by range name."""
-    params = check_inputs(params, code)
+    params = check_inputs(params, codes)
     fits = {}
     for range_name, low in RANGES:
-        sent = linearity_list(low, code, charges)
+        sent = linearity_list(low, codes[range_name], charges)
         output = sim.model_hits(SIMULATOR, params, sent, pathlib.Path(workdir) / range_name,
                                 command=command)
         fits[range_name] = score_linearity(sent, output)
     return fits
+
+
+def isolated_gains(command, params, codes, workdir):
+    """Peak per charge (V/fC) of one 100 fC hit in each range."""
+    gains = {}
+    for range_name, low in RANGES:
+        sent = [(FIRST_HIT, POISSON_CHARGE, low, codes[range_name])]
+        hits, _, _ = sim.model_hits(SIMULATOR, params, sent,
+                                    pathlib.Path(workdir) / f"gain_{range_name}",
+                                    command=command)
+        check_hits(sent, hits)
+        gains[range_name] = hits[0]["peak"] / POISSON_CHARGE
+    return gains
 
 
 def check_jobs(jobs):
@@ -218,17 +298,20 @@ def check_jobs(jobs):
         raise ValueError(f"{jobs!r} jobs, expected 1 to {MAX_JOBS}")
 
 
-def run_poisson(command, params, code, seed, workdir, count=POISSON_COUNT, jobs=MAX_JOBS):
+def run_poisson(command, params, codes, seed, workdir, count=POISSON_COUNT, jobs=MAX_JOBS):
     """Error counts of every case, keyed by case name, in case order."""
-    params = check_inputs(params, code)
+    params = check_inputs(params, codes)
     check_jobs(jobs)
-    cases = poisson_cases(count, seed, code)
+    values, _ = read_params(params)
+    gains = isolated_gains(command, params, codes, workdir)
+    cases = poisson_cases(count, seed, codes)
 
     def one_case(case):
         name, threshold, sent = case
         output = sim.model_hits(SIMULATOR, params, sent, pathlib.Path(workdir) / name,
                                 threshold=threshold, command=command)
-        return score_poisson(sent, output)
+        reach = threshold_charge(values, threshold, gains[name.split("_")[0]])
+        return score_poisson(sent, output, reach=reach)
 
     scores, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -252,8 +335,12 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def linearity_report(params, code, fits):
-    lines = [f"# linearity    {shown(params)}, code {code}",
+def code_text(codes):
+    return ", ".join(f"code {codes[name]} in the {name} range" for name, _ in RANGES)
+
+
+def linearity_report(params, codes, fits):
+    lines = [f"# linearity    {shown(params)}, {code_text(codes)}",
              "# peak  range  charge_fC    peak_mV"]
     for range_name, fit in fits.items():
         for charge, peak in fit["peaks"]:
@@ -265,13 +352,15 @@ def linearity_report(params, code, fits):
     return "\n".join(lines) + "\n"
 
 
-def poisson_report(params, code, seed, count, scores):
-    lines = [f"# poisson    {shown(params)}, code {code}, seed {seed}, {count} hits at "
+def poisson_report(params, codes, seed, count, scores):
+    lines = [f"# poisson    {shown(params)}, {code_text(codes)}, seed {seed}, {count} hits at "
              f"{POISSON_RATE / 1e6:g} MHz, window {WINDOW:g} ns",
-             "# case                 hits  missed   extra  multiple  error_rate"]
+             "# below: missed hits whose charge cannot cross the threshold on its own",
+             "# case                 hits  missed   below   extra  error_rate  pileup_rate"]
     for name, score in scores.items():
         lines.append(f"{name:<19}  {score['hits']:6d}  {score['missed']:6d}  "
-                     f"{score['extra']:6d}  {score['multiple']:8d}  {score['error_rate']:10.5f}")
+                     f"{score['below']:6d}  {score['extra']:6d}  {score['error_rate']:10.5f}"
+                     f"  {score['pileup_rate']:11.5f}")
     return "\n".join(lines) + "\n"
 
 
@@ -283,7 +372,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Long records of the straw_fe model")
     parser.add_argument("record", choices=("linearity", "poisson"))
     parser.add_argument("--params", default=str(DEFAULT_PARAMS), help="model parameter file")
-    parser.add_argument("--code", type=int, default=DEFAULT_CODE, help="pole-zero code")
+    parser.add_argument("--code", type=int, default=None,
+                        help="pole-zero code of both ranges, in place of the file's trimmed codes")
     parser.add_argument("--seed", type=int, default=DEFAULT_SEED, help="Poisson seed")
     parser.add_argument("--count", type=int, default=POISSON_COUNT, help="Poisson hits")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help="parallel Poisson runs")
@@ -295,7 +385,12 @@ def main(argv=None):
     start = time.monotonic()
     try:
         result.unlink(missing_ok=True)
-        params = check_inputs(args.params, args.code)
+        if not pathlib.Path(args.params).is_file():
+            raise ValueError(f"no parameter file {args.params}")
+        _, codes = read_params(args.params)
+        if args.code is not None:
+            codes = {name: args.code for name, _ in RANGES}
+        params = check_inputs(args.params, codes)
 
         # train checked ahead of the build
         if args.record == "poisson":
@@ -305,12 +400,12 @@ def main(argv=None):
         workdir = out / args.record
         command = build_model(workdir / SIMULATOR)
         if args.record == "linearity":
-            fits = run_linearity(command, params, args.code, workdir)
-            report = linearity_report(params, args.code, fits)
+            fits = run_linearity(command, params, codes, workdir)
+            report = linearity_report(params, codes, fits)
         else:
-            scores = run_poisson(command, params, args.code, args.seed, workdir,
+            scores = run_poisson(command, params, codes, args.seed, workdir,
                                  args.count, args.jobs)
-            report = poisson_report(params, args.code, args.seed, args.count, scores)
+            report = poisson_report(params, codes, args.seed, args.count, scores)
         result.write_text(report)
     except (ValueError, OSError, sim.SimError, subprocess.SubprocessError) as error:
         print(f"records.py {args.record}: {error}", file=sys.stderr)

@@ -5,6 +5,8 @@
 // in both ranges and b1 = b2 = 0. out less its baseline is then
 //   A sum_k (1 - tz/tk) exp(-t/tk) / (tk prod_{j!=k} (1 - tj/tk))
 // over the poles td, a1 and t2, with A = Q r1 r2 / Rpz and tz = Rpz Cpz.
+// The testbench reads the file itself, so that a slip in the model's own
+// reader shows as a wrong answer.
 
 `timescale 1ns / 1ps
 
@@ -31,6 +33,49 @@ module tb_straw_fe;
   int errors = 0;
 
   // ---------------------------------------------------------------------------
+  // Parameters, read apart from the model
+  // ---------------------------------------------------------------------------
+
+  real p_td, p_t_rise, p_r1_high, p_a1_high, p_a2_high, p_r1_low, p_a1_low, p_a2_low;
+  real p_cpz, p_r2, p_t2, p_b1, p_b2, p_baseline, p_vbl;
+  real p_rpz [16];
+  int  found;
+
+  task automatic read_params();
+    string file_name, line, name;
+    real   value;
+    int    fd, index;
+    if (!$value$plusargs("params=%s", file_name)) $fatal(1, "tb_straw_fe: no +params=FILE");
+    fd = $fopen(file_name, "r");
+    if (fd == 0) $fatal(1, "tb_straw_fe: cannot open %s", file_name);
+    found = 0;
+    while ($fgets(line, fd) > 0) begin
+      if (line.len() < 2 || line.substr(0, 0) == "#") continue;
+      if ($sscanf(line, "%s %f", name, value) != 2) continue;
+      found++;
+      if      (name == "td")       p_td       = value;
+      else if (name == "t_rise")   p_t_rise   = value;
+      else if (name == "r1_high")  p_r1_high  = value;
+      else if (name == "a1_high")  p_a1_high  = value;
+      else if (name == "a2_high")  p_a2_high  = value;
+      else if (name == "r1_low")   p_r1_low   = value;
+      else if (name == "a1_low")   p_a1_low   = value;
+      else if (name == "a2_low")   p_a2_low   = value;
+      else if (name == "cpz")      p_cpz      = value;
+      else if (name == "r2")       p_r2       = value;
+      else if (name == "t2")       p_t2       = value;
+      else if (name == "b1")       p_b1       = value;
+      else if (name == "b2")       p_b2       = value;
+      else if (name == "baseline") p_baseline = value;
+      else if (name == "vbl")      p_vbl      = value;
+      else if ($sscanf(name, "rpz_%d", index) == 1 && index >= 0 && index < 16) p_rpz[index] = value;
+      else found--;
+    end
+    $fclose(fd);
+    if (found != 31) $fatal(1, "tb_straw_fe: %0d of the 31 values it needs in %s", found, file_name);
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Known answer
   // ---------------------------------------------------------------------------
 
@@ -38,11 +83,11 @@ module tb_straw_fe;
     real tau [3];
     real a, tz, sum, den;
     if (t <= 0.0) return 0.0;
-    tau[0] = u_dut.td;
-    tau[1] = low ? u_dut.a1_low : u_dut.a1_high;
-    tau[2] = u_dut.t2;
-    a   = q * (low ? u_dut.r1_low : u_dut.r1_high) * u_dut.r2 / u_dut.rpz[code];
-    tz  = u_dut.rpz[code] * u_dut.cpz;
+    tau[0] = p_td;
+    tau[1] = low ? p_a1_low : p_a1_high;
+    tau[2] = p_t2;
+    a   = q * (low ? p_r1_low : p_r1_high) * p_r2 / p_rpz[code];
+    tz  = p_rpz[code] * p_cpz;
     sum = 0.0;
     for (int k = 0; k < 3; k++) begin
       den = tau[k];
@@ -84,7 +129,7 @@ module tb_straw_fe;
         if (errors < 10) $display("FAIL at %0t: out is not a number (%g)", $realtime, out);
         errors++;
       end
-      if (watching && u_dut.baseline - out > peak) peak = u_dut.baseline - out;
+      if (watching && p_baseline - out > peak) peak = p_baseline - out;
     end
   end
 
@@ -108,7 +153,7 @@ module tb_straw_fe;
     hit      = 1'b1;
     #1 hit   = 1'b0;
     #349;
-    hit_tail = out - u_dut.baseline;
+    hit_tail = out - p_baseline;
     #1650;
     watching   = 1'b0;
     hit_peak   = peak;
@@ -143,11 +188,11 @@ module tb_straw_fe;
   int  n_high, n_low, n_again, n_0, n_7, n_15, n_none;
 
   initial begin
+    read_params();
     wait (u_dut.loaded);
-    if (u_dut.t_rise != 0.0 || u_dut.a2_high != 0.0 || u_dut.a2_low != 0.0 ||
-        u_dut.b1 != 0.0 || u_dut.b2 != 0.0)
+    if (p_t_rise != 0.0 || p_a2_high != 0.0 || p_a2_low != 0.0 || p_b1 != 0.0 || p_b2 != 0.0)
       $fatal(1, "tb_straw_fe: the known answers need t_rise = a2 = b1 = b2 = 0");
-    vth = u_dut.vbl - 0.020;
+    vth = p_vbl - 0.020;
 
     // range pin changed between hits
     one_hit(q100, 1'b0, 7, p_high, t_7, n_high);

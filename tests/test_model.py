@@ -202,7 +202,7 @@ def analytic_peak(p, q, r1, a1, code):
 
 def test_written_parameters_drive_the_model(tmp_path):
     p = ideal_params()
-    bench.write_params(tmp_path / "params.txt", p, "test")
+    bench.write_params(tmp_path / "params.txt", p, "test", {"high": 7, "low": 7})
     hits, _, _ = sim.model_hits("icarus", tmp_path / "params.txt",
                                 [(200.0, 100.0, 0, 7), (2200.0, 100.0, 1, 7)], tmp_path)
     assert hits[0]["peak"] == pytest.approx(
@@ -215,7 +215,7 @@ def test_write_params_refuses_a_missing_parameter(tmp_path):
     p = ideal_params()
     del p["cpz"]
     with pytest.raises(bench.BenchError):
-        bench.write_params(tmp_path / "params.txt", p, "test")
+        bench.write_params(tmp_path / "params.txt", p, "test", {"high": 7, "low": 7})
 
 
 @pytest.mark.parametrize("edit", ["drop", "duplicate", "unknown", "garble"])
@@ -246,3 +246,69 @@ def test_hits_output_refuses_garbled_lines(tmp_path):
         sim.read_hits_output(path)
     with pytest.raises(sim.SimError):
         sim.read_hits_output(tmp_path / "none.txt")
+
+
+# ------------------------------------------------------------------------------
+# Rise and second-order sections against a convolution
+# ------------------------------------------------------------------------------
+
+SHAPED = CASES / "model_shaped.params"
+
+
+def read_file(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        if line and not line.startswith("#"):
+            name, value = line.split()
+            values[name] = float(value)
+    return values
+
+
+def convolved(p, q, low, code, step=0.005e-9, points=2 ** 17):
+    """out less baseline on a grid: detector pulse convolved with the chain's impulse response."""
+    r1 = p["r1_low"] if low else p["r1_high"]
+    a1 = p["a1_low"] if low else p["a1_high"]
+    a2 = p["a2_low"] if low else p["a2_high"]
+    rpz = p[f"rpz_{code}"]
+    num = np.array([r1 * p["r2"] / rpz * p["cpz"] * rpz, r1 * p["r2"] / rpz])
+    den = np.polymul(np.polymul([a2, a1, 1.0], [p["t2"], 1.0]), [p["b2"], p["b1"], 1.0])
+    poles = np.roots(den)
+    derivative = np.polyder(den)
+    t = np.arange(points) * step
+    impulse = np.zeros(points)
+    for pole in poles:
+        residue = np.polyval(num, pole) / np.polyval(derivative, pole)
+        impulse += (residue * np.exp(pole * t)).real
+    peak_current = q / (p["t_rise"] / 2 + p["td"])
+    current = np.where(t < p["t_rise"], peak_current * t / p["t_rise"],
+                       peak_current * np.exp(-(t - p["t_rise"]) / p["td"]))
+    size = 2 * points
+    out = np.fft.irfft(np.fft.rfft(impulse, size) * np.fft.rfft(current, size), size)[:points]
+    return t, out * step
+
+
+@pytest.fixture(scope="module", params=sim.SIMULATORS)
+def shaped_run(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(f"shaped_{request.param}")
+    hits, _, _ = sim.model_hits(request.param, SHAPED,
+                                [(200.0, 100.0, 0, 7), (2200.0, 100.0, 1, 3)], folder,
+                                wave=folder / "wave.txt")
+    return hits, np.loadtxt(folder / "wave.txt", ndmin=2)
+
+
+@pytest.mark.parametrize("index, low, code", [(0, 0, 7), (1, 1, 3)])
+def test_model_matches_the_convolution(shaped_run, index, low, code):
+    p = read_file(SHAPED)
+    t, want = convolved(p, 100e-15, low, code)
+    hits, wave = shaped_run
+    assert hits[index]["peak"] == pytest.approx(want.max(), rel=2e-3)
+
+    # shape on the 1 ns wave, the model five ticks late (one a section)
+    start = 200.0 + 2000.0 * index
+    lag = 5 * p["step"]
+    for after in (20.0, 40.0, 80.0, 150.0, 300.0):
+        row = np.flatnonzero(np.isclose(wave[:, 0], start + after))
+        assert row.size == 1
+        got = p["baseline"] - wave[row[0], 1]
+        reference = np.interp(after * 1e-9 - lag, t, want)
+        assert got == pytest.approx(reference, abs=3e-3 * want.max()), after

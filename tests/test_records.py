@@ -114,19 +114,23 @@ def test_match_rises_known():
              1000.0,             # at the window's start: detected
              2059.99,            # just inside: detected
              3060.0,             # at the window's end: hit missed, rise extra
-             4010.0, 4030.0,     # two in one window: multiple
+             4010.0, 4030.0,     # two in one window: the second is extra
              6001.0, 7001.0]     # 5000 has none: missed
-    score = records.match_rises(hits, rises)
-    assert score == {"hits": 7, "detected": 4, "missed": 2, "extra": 2, "multiple": 1,
-                     "errors": 5, "error_rate": pytest.approx(5 / 7)}
+    score = records.match_rises(hits, rises, window=60.0)
+    assert score == {"hits": 7, "detected": 5, "missed": 2, "extra": 3,
+                     "errors": 5, "error_rate": pytest.approx(5 / 7), "missed_at": [2, 4]}
 
 
 def test_match_rises_overlapping_windows():
-    assert records.match_rises([1000, 1030], [1040.0])["errors"] == 0
-    score = records.match_rises([1000, 1030], [1065.0])
-    assert (score["missed"], score["extra"], score["multiple"]) == (1, 0, 0)
-    score = records.match_rises([1000, 1100], [1030.0, 1095.0])
-    assert (score["missed"], score["extra"], score["multiple"]) == (1, 1, 0)
+    # one rise is never credited to two hits
+    score = records.match_rises([1000, 1030], [1040.0], window=60.0)
+    assert (score["missed"], score["extra"], score["missed_at"]) == (1, 0, [1])
+    score = records.match_rises([1000, 1030], [1065.0], window=60.0)
+    assert (score["missed"], score["extra"], score["missed_at"]) == (1, 0, [0])
+    score = records.match_rises([1000, 1100], [1030.0, 1095.0], window=60.0)
+    assert (score["missed"], score["extra"]) == (1, 1)
+    assert records.match_rises([0, 5], [12.0], window=60.0)["missed"] == 1
+    assert records.match_rises([0, 5], [12.0, 20.0], window=60.0)["errors"] == 0
 
 
 def test_match_rises_no_rise():
@@ -195,7 +199,7 @@ def test_poisson_train_rejects(count, seed, rate, spread):
 
 
 def test_poisson_cases():
-    cases = records.poisson_cases(50, 1, 9)
+    cases = records.poisson_cases(50, 1, {"high": 9, "low": 9})
     times, spread = records.poisson_train(50, 1)
     assert [name for name, _, _ in cases] == [
         "high_10mV_100fC", "high_10mV_30to300fC", "high_20mV_100fC", "high_20mV_30to300fC",
@@ -207,6 +211,8 @@ def test_poisson_cases():
         assert [q for _, q, _, _ in sent] == want
         assert {low for _, _, low, _ in sent} == {1 if name.startswith("low") else 0}
         assert {code for _, _, _, code in sent} == {9}
+    for name, _, sent in records.poisson_cases(5, 1, {"high": 7, "low": 6}):
+        assert {code for _, _, _, code in sent} == {7 if name.startswith("high") else 6}
 
 
 # ------------------------------------------------------------------------------
@@ -221,8 +227,45 @@ def test_score_poisson_takes_rises(tmp_path):
     edges = [("rise", 2012.0), ("fall", 2080.0), ("rise", 3012.0), ("fall", 3080.0),
              ("rise", 4070.0), ("fall", 4130.0)]
     output = sim.read_hits_output(write_output(tmp_path / "model.txt", hits, edges))
+    score = records.score_poisson(SENT, output, window=60.0)
+    assert (score["missed"], score["extra"]) == (1, 1)
     score = records.score_poisson(SENT, output)
-    assert (score["missed"], score["extra"], score["multiple"]) == (1, 1, 0)
+    assert (score["missed"], score["extra"]) == (0, 0)
+
+
+@pytest.mark.parametrize("reach, below", [(150.0, 1), (250.0, 2), (50.0, 0)])
+def test_score_poisson_splits_missed_hits(tmp_path, reach, below):
+    hits = [(t, q, low, code, 0.05) for t, q, low, code in SENT]
+    edges = [("rise", 3012.0), ("fall", 3080.0)]
+    output = sim.read_hits_output(write_output(tmp_path / "model.txt", hits, edges))
+    score = records.score_poisson(SENT, output, reach=reach)
+    assert score["missed_at"] == [0, 2]
+    assert score["below"] == below
+    assert score["pileup_rate"] == pytest.approx((2 - below) / 3)
+
+
+def test_threshold_charge_known():
+    params = {"baseline": 0.650, "vbl": 0.647, "cmp_offset": -0.001, "cmp_hysteresis": 0.002}
+    # 20 + 3 - 1 + 1 = 23 mV at 0.5 mV/fC
+    assert records.threshold_charge(params, 0.020, 0.5e-3) == pytest.approx(46.0)
+    params["cmp_offset"] = 0.001
+    assert records.threshold_charge(params, 0.020, 0.5e-3) == pytest.approx(50.0)
+    with pytest.raises(ValueError):
+        records.threshold_charge(params, 0.020, 0.0)
+
+
+def test_read_params_codes(tmp_path):
+    path = tmp_path / "p.params"
+    path.write_text("# trimmed codes: high 7, low 6\nbaseline 0.65\nvbl 0.647\n"
+                    "cmp_offset -0.001\ncmp_hysteresis 0.002\n")
+    values, codes = records.read_params(path)
+    assert codes == {"high": 7, "low": 6} and values["vbl"] == 0.647
+    path.write_text("# trimmed codes: high seven, low 6\nbaseline 0.65\n")
+    with pytest.raises(ValueError):
+        records.read_params(path)
+    path.write_text("baseline 0.65\nvbl 0.647\ncmp_offset -0.001\n")
+    with pytest.raises(ValueError):
+        records.read_params(path)
 
 
 def test_score_linearity(tmp_path):
@@ -288,7 +331,8 @@ def command(tmp_path_factory):
 
 def test_linearity_gain_matches_analytic(command, tmp_path):
     params = read_params(IDEAL)
-    fits = records.run_linearity(command, IDEAL, 7, tmp_path, charges=(50, 100, 200, 400))
+    fits = records.run_linearity(command, IDEAL, {"high": 7, "low": 7}, tmp_path,
+                                 charges=(50, 100, 200, 400))
     grid = numpy.arange(1, 40000) * 0.01e-9
     for range_name, low in (("high", 0), ("low", 1)):
         want = impulse(params, low, 7, grid).max() * 1e3 / 1e-3
@@ -301,7 +345,7 @@ def test_linearity_garbled_params(command, tmp_path):
     garbled.write_text(IDEAL.read_text().replace("r2              93e3", "r2 ninety-three"))
     assert "r2 ninety-three" in garbled.read_text()
     with pytest.raises(sim.SimError):
-        records.run_linearity(command, garbled, 7, tmp_path / "run")
+        records.run_linearity(command, garbled, {"high": 7, "low": 7}, tmp_path / "run")
 
 
 def predicted_rises(params, times, charges, low_gain, threshold):
@@ -329,7 +373,7 @@ def test_poisson_short_train_matches_analytic(command, tmp_path):
     params = read_params(IDEAL)
     count = 20
     times, spread = records.poisson_train(count, 1)
-    scores = records.run_poisson(command, IDEAL, 7, 1, tmp_path, count=count)
+    scores = records.run_poisson(command, IDEAL, {"high": 7, "low": 7}, 1, tmp_path, count=count)
     assert len(scores) == 8
     for name, score in scores.items():
         range_name, threshold, charge_set = name.split("_")
@@ -337,4 +381,4 @@ def test_poisson_short_train_matches_analytic(command, tmp_path):
         rises = predicted_rises(params, times, charges, range_name == "low",
                                 float(threshold[:-2]) * 1e-3)
         want = records.match_rises(times, rises)
-        assert score == want, name
+        assert {key: score[key] for key in want} == want, name
