@@ -41,9 +41,11 @@ extract: layout
 	signoff extract signoff/tia1.toml tia1
 	$(PYTHON) layout/merge.py build/extracted/tia1.spice build/extracted/tia1_merged.spice tia1
 
-# the layout plot of the datasheet
+# the datasheet's layout plot, curves and tables, from the last signoff runs
 plots: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/tia1.gds doc/plots/tia1_layout.png
+	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/tables.py
 
 # self-checking testbench of the real-number model, under both simulators
 model:

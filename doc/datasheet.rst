@@ -1,0 +1,421 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst    straw_fe channel datasheet
+.. ------------------------------------------------------------------------------
+
+=====================================
+straw_fe straw-tube readout channel
+=====================================
+
+1. Description
+==============
+
+straw_fe is one readout channel for a straw-tube tracker on SKY130 at 1.8 V.
+It takes the anode current of one straw on a 50 pF detector and shapes it to
+a short unipolar pulse of 500 mV/pC (high range) or 300 mV/pC (low range),
+with the 100 ns ion tail cancelled by a trimmed pole-zero network, so that
+the output is back within 2 mV of its baseline 200 ns after the peak and one
+channel keeps up with 1 MHz of hits. A continuous-time discriminator fires
+while the output lies below a buffered threshold, for the chip's TDC, and the
+shaped pulse is an output for the chip's ADC.
+
+The chain is a low-noise TIA with a single NMOS input device and two feedback
+ranges, a pole-zero network of res_high_po units with four switched segments
+and a MIM capacitor, a second TIA that converts the network's current to a
+voltage and sets the fall time, a threshold buffer with an RC filter, and a
+differential comparator with a small hysteresis. A bias cell sets the
+currents and TIA1's gate voltages, and derives TIA2's reference from a 1/16
+replica of TIA1's input branch. Its buffered copy is the vbl pin, from which
+the user sets the threshold. A regulated rail feeds TIA1. The first TIA, with
+its ranges and the pole-zero network, is drawn (section 7).
+
+2. Block diagram
+================
+
+The figure below shows the signal path and the support blocks.
+
+::
+
+              low_gain        pz3..pz0                                    vth
+                 |               |                                         |
+     in o--+--[ tia1  Rf,Cf ]--pre--[ Rpz(code) || Cpz ]--pzo--[ tia2  R2||C2 ]--+--o out
+           |  single NMOS input                              (+ at vref)          |
+       detector   on vdd_fe                              [ thbuf ] <-RC-- vth     +--> disc (-)
+       50 pF                                                 vthb --------------------> disc (+) --o disc_out
+              [ rail ]  vdd_fe, a regulated supply for tia1 and the replica
+              [ bias ]  currents, TIA1's gates, vref from a 1/16 replica of tia1's input branch,
+                        vbl = buffered vref, start-up bypass of the slow filters
+
+3. Pins
+=======
+
+The channel's pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 60
+
+   * - Pin
+     - Kind
+     - Function
+   * - in
+     - analog in
+     - Detector input, held at the input device's Vgs near 0.65 V. The anode current leaves the pin.
+   * - out
+     - analog out
+     - Shaper output, falls from its baseline by 500 mV/pC (high range) or 300 mV/pC (low range)
+   * - disc_out
+     - digital out
+     - High while out lies below the buffered threshold
+   * - vth
+     - analog in
+     - Threshold reference, set to vbl less the threshold
+   * - vbl
+     - analog out
+     - Buffered baseline reference, for up to 100 kOhm to vss and 10 pF
+   * - low_gain
+     - digital in
+     - 0 selects the high range, 1 the low range. It may change between hits.
+   * - pz3..pz0
+     - digital in
+     - Pole-zero code. A larger code gives a larger Rpz.
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+
+4. Operating conditions
+=======================
+
+Every figure of section 5 was taken under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.7 to 1.9 V, 0.5 Ohm source
+   * - Temperature
+     - -20 to 85 C
+   * - Detector
+     - 50 pF, current pulse with a 6 ns linear rise and a 100 ns decay
+   * - Load on out
+     - 1 pF (ADC input)
+   * - Load on vbl
+     - 100 kOhm to vss and 10 pF
+   * - Load on disc_out
+     - four sky130_fd_sc_hd__inv_1 inputs
+   * - Digital pins
+     - driven through 1 kOhm, static during a hit
+   * - Pole-zero code
+     - trimmed on a 100 fC hit at each corner before any figure that depends on it
+
+The corners of the locked limits are tt (1.8 V, 27 C, nominal passives),
+ss_cold (ss, 1.7 V, -20 C, resistors and MIM capacitors high) and ff_hot (ff,
+1.9 V, 85 C, passives low). The crossings of section 5 combine process,
+supply, temperature and passives the other way round, for example ff at
+1.7 V and 85 C with the passives low.
+
+5. Characteristics
+==================
+
+The tables below hold every row of the specification and of the project's
+own configurations. The transistor rows simulate tia1 as Magic's capacitance
+extraction of its layout with the parallel fingers joined, and every other
+block from its schematic. Rows marked .noise estimate come from ngspice's
+.noise analysis, because ngspice has no periodic noise analysis and its
+devices are silent in transient. Rows marked model come from the real-number
+model of section 6 with the parameters fitted at that corner.
+
+.. include:: characteristics.rst
+
+5.1 Rows not met
+----------------
+
+The rows below are missed at one or more corners and stay open in
+signoff/pending after the attempts recorded in the design failure notes.
+
+- Discriminator jitter, 100 fC at 20 mV, high range (limit 400 ps): 401 ps at
+  tt, 362 ps at ss_cold and 507 ps at ff_hot, and 358 to 541 ps at the
+  crossings. At ff_hot the shaping is 0.77 times as long, and the input
+  device, 62 % of the noise at the comparator, would need about 1.5 times
+  TIA1's current, past the power row (failure note 21).
+- Peak gain, high range, at the crossings (limit 400 to 600 mV/pC): 397.4
+  mV/pC at ff, 1.7 V, 85 C with passives low, and 592.7 mV/pC at ss, 1.9 V,
+  -20 C with passives high. The range spans 1.49 against the window's 1.5, so
+  no centring holds both ends (failure note 20).
+- Time walk between 30 fC and 100 fC at 10 mV (stretch, limit 5 ns): 25 to
+  38 ns. A 30 fC hit peaks near 16 mV, so the threshold sits far up its
+  leading edge.
+
+5.2 Curves
+----------
+
+The pulse response below is the transistor chain at tt against the model
+with the parameters fitted at tt, for a 100 fC hit in each range at the
+trimmed codes (model bench, tt).
+
+.. image:: plots/pulse_response.png
+
+The output noise density of out in the high range is a .noise estimate at
+the three corners, with the vth source as the input (noise bench).
+
+.. image:: plots/noise_spectrum.png
+
+The pole-zero resistance at DC is shown against the code at the three
+corners, with the code that the trim finds in the high range marked (rpz
+bench).
+
+.. image:: plots/rpz_code.png
+
+The jitter against the threshold is an estimate. The noise bench's jitter
+at 20 mV (a .noise estimate taken behind the comparator's first stage) is
+scaled by the slope of out at each threshold's crossing, taken from the
+transistor pulse of the model bench.
+
+.. image:: plots/jitter_threshold.png
+
+6. Real-number model
+====================
+
+model/straw_fe_model.sv is a timed real-number SystemVerilog model of the
+channel. It runs under Icarus Verilog and Verilator from the same source and
+reads its parameters from a file. With the anode charge Q, the detector
+current i, TIA1's output pre and the current ipz into TIA2, it computes,
+one always block per section on a 0.1 ns tick:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50
+
+   * - Section
+     - Equation
+   * - Detector
+     - i rises linearly for t_rise to Q / (t_rise / 2 + td), then td di/dt = -i
+   * - TIA1, each range
+     - pre = r1 i / (1 + a1 s + a2 s^2)
+   * - Pole-zero pair
+     - ipz = pre / Rpz(code) + Cpz d(pre)/dt
+   * - TIA2 shaping pole
+     - t2 dv/dt + v = r2 ipz
+   * - TIA2 loop
+     - v2 = v / (1 + b1 s + b2 s^2), out = baseline - v2
+   * - Comparator
+     - fires when vth - out exceeds offset + h/2, releases below offset - h/2, after cmp_delay
+
+The model bench (bench model of signoff/straw_fe.toml, model/bench.py) runs
+the transistor chain at each corner: the trim and a 100 fC hit in each range,
+a slow threshold ramp for the comparator's toggle points, the chain's AC
+transfer from the anode current to pre and out in each range, TIA2's
+transfer from a current drawn at pzo, and Rpz at DC over the 16 codes. It
+fits TIA1 below 30 MHz, TIA2 below 15 MHz and the pole-zero pair below
+10 MHz, writes the parameter file, runs the model under both simulators with
+the same hits and prints the worst peak error. The peaks agree within
+0.07 % at tt, 0.65 % at ss_cold and 0.96 % at ff_hot, both simulators give
+the same peaks, and the model's gains are 538.6, 576.5 and 422.0 mV/pC in the
+high range against the transistors' 538.9, 575.8 and 418.0 mV/pC. The fitted
+files of the last run are model/params/tt.params, ss_cold.params and
+ff_hot.params.
+
+The table below lists the main fitted parameters at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 15
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - r1, high / low range (kOhm)
+     - 41.24 / 23.31
+     - 45.64 / 25.83
+     - 36.54 / 20.65
+   * - a1, high / low range (ns)
+     - 46.4 / 38.4
+     - 53.3 / 45.4
+     - 43.4 / 34.0
+   * - Rpz, code 0 / 15 (kOhm)
+     - 58.5 / 119.6
+     - 65.5 / 132.3
+     - 51.9 / 106.1
+   * - Cpz (pF)
+     - 1.235
+     - 1.396
+     - 1.044
+   * - r2 (kOhm)
+     - 123.5
+     - 136.7
+     - 109.2
+   * - t2 (ns), b1 (ns)
+     - 6.9, 51.7
+     - 9.9, 67.4
+     - 3.7, 42.9
+   * - Comparator offset, hysteresis (mV)
+     - -0.67, 2.38
+     - -0.14, 2.33
+     - -2.81, 2.71
+   * - Comparator delay (ns)
+     - 12.4
+     - 14.1
+     - 11.3
+
+The real pole that the fit calls t2 lies near 7 ns at tt, because R2 C2
+(37 ns) and TIA2's loop form a complex pair near 5 MHz, which b1 and b2
+carry.
+
+6.1 Model records
+-----------------
+
+The records below are too long for CI and are make targets. The linearity
+record (`make linearity`) runs the model at tt from 10 to 400 fC in each range
+at code 7, and the transistor chain at tt at its trimmed codes
+(`signoff sim model/records.toml linearity --corner tt`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 20 20 20
+
+   * - Range
+     - Model gain (mV/pC)
+     - Model INL (%)
+     - Transistor peak at 400 fC (mV)
+     - Transistor against 4 x the 100 fC peak (%)
+   * - High
+     - 538.57
+     - 0.000
+     - 213.94
+     - -0.76
+   * - Low
+     - 326.24
+     - 0.000
+     - 132.08
+     - -0.22
+
+The model is linear by construction, so its record checks only the chain of
+sections. The transistor chain compresses by 0.76 % at 400 fC in the high
+range.
+
+The Poisson record (`make poisson`) runs the model fitted at tt, at the
+trimmed codes (7 in the high range, 6 in the low range), on a train of
+10,000 hits with exponential intervals at a mean rate of 1 MHz (seed 1). A
+hit is found when one discriminator rise, matched to one hit only, lands
+within 100 ns of it. Missed hits are split into those whose charge cannot
+cross the threshold on its own and those lost to pile-up, and extra rises
+count as errors too. The model carries no noise, so noise hits are not part
+of the record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 10 10 10 12 12
+
+   * - Range
+     - Threshold (mV)
+     - Charges (fC)
+     - Missed
+     - Below threshold
+     - Extra
+     - Error rate (%)
+     - Pile-up rate (%)
+   * - high
+     - 10
+     - 100
+     - 1671
+     - 0
+     - 0
+     - 16.71
+     - 16.71
+   * - high
+     - 10
+     - 30 to 300, log-uniform
+     - 1625
+     - 0
+     - 0
+     - 16.25
+     - 16.25
+   * - high
+     - 20
+     - 100
+     - 1415
+     - 0
+     - 0
+     - 14.15
+     - 14.15
+   * - high
+     - 20
+     - 30 to 300, log-uniform
+     - 2593
+     - 1423
+     - 0
+     - 25.93
+     - 11.70
+   * - low
+     - 10
+     - 100
+     - 1418
+     - 0
+     - 0
+     - 14.18
+     - 14.18
+   * - low
+     - 10
+     - 30 to 300, log-uniform
+     - 2275
+     - 1050
+     - 0
+     - 22.75
+     - 12.25
+   * - low
+     - 20
+     - 100
+     - 1118
+     - 0
+     - 0
+     - 11.18
+     - 11.18
+   * - low
+     - 20
+     - 30 to 300, log-uniform
+     - 4128
+     - 3468
+     - 0
+     - 41.28
+     - 6.60
+
+At a mean rate of 1 MHz, 7 to 17 % of all hits arrive while the
+discriminator is still high from the hit before, or close enough to it that
+both pulses merge, and are lost to pile-up. The channel's
+return to baseline within 200 ns bounds the amplitude error of the next
+hit, which the train row of section 5 holds on transistors for a regular
+1 MHz train.
+
+7. Layout
+=========
+
+tia1 is drawn by layout/tia1.py with klayout.db and the kit's layers. The
+input device is split into interdigitated fingers with dummies, Rf and Rpz
+are identical res_high_po units in one array with dummies at the ends, and
+the MIM units of Cf, Cpz and the compensation sit in one array. DRC and LVS
+are clean (signoff/tia1.toml).
+
+.. image:: plots/tia1_layout.png
+
+8. Runs
+=======
+
+Every figure of this datasheet comes from the runs below, on the revision
+that carries this document, with tia1 extracted from its layout and every
+other block from its schematic.
+
+- ``signoff run signoff/straw_fe.toml``, report of 2026-12-21 02:13 UTC,
+  SIGNOFF OPEN (jitter open): sections 5, 5.1, 5.2 and 6.
+- ``signoff run signoff/crossings.toml``, report of 2026-12-21 02:15 UTC,
+  SIGNOFF OPEN (gain_high and jitter open): section 5.
+- ``signoff run signoff/tia1.toml``, report of 2026-12-21 02:14 UTC,
+  SIGNOFF PASS: sections 5 and 7.
+- ``make linearity`` and ``make poisson`` on model/params/tt.params, and
+  ``signoff sim model/records.toml linearity --corner tt``, the same day:
+  section 6.1.
+
+The plots are drawn by doc/plots.py and the tables of section 5 by
+doc/tables.py (``make plots``) from those runs.

@@ -63,7 +63,7 @@ specification's, and a row marked open is listed in `signoff/pending`.
 | TIA2 overshoot on its own loop (%) | 10 | 1.65 | 1.40 | 3.24 | met |
 | Threshold buffer step overshoot (%) | 10 | 0.008 | 0 | 0 | met |
 | Start-up settling to 2 mV (us) | 20 | 12.3 | 14.9 | 13.0 | met |
-| Model against transistors (%) | 5 | | | | open, no model yet |
+| Model against transistors, 100 fC peak (%) | 5 | 0.07 | 0.65 | 0.96 | met |
 | Time walk, 30 to 100 fC, stretch (ns) | 5 | 32.3 | 38.0 | 25.1 | missed, stretch |
 | Two hits 1 us apart resolved, stretch | 1 | 1 | 1 | 1 | met |
 
@@ -77,6 +77,18 @@ The project's own rows are listed below, from the same run.
 | Rail ring-back after a 0.3 mA load step (%) | 10 | 0 | 0 | 0 | met |
 | Start-up bypasses opened | 1 | 1 | 1 | 1 | met |
 | out less the vbl pin, sigma of 30 samples (mV) | 3 | 2.38 | | | met |
+| Model's gain, high range (mV/pC) | 400 to 600 | 538.6 | 576.5 | 422.0 | met |
+| Model's gain, low range (mV/pC) | 240 to 360 | 330.7 | 344.5 | 265.8 | met |
+| Icarus against Verilator on the model's peaks (%) | 0.1 | 0 | 0 | 0 | met |
+
+The model rows come from the model bench, which fits the real-number model of `model/` to the
+transistor chain at each corner and runs it under Icarus Verilog and Verilator. Two circuit
+faults are planted: the vbl buffer's compensation at a quarter of its area, caught by the vbl
+ring-back row, and C2 of tia2 from two units instead of three, caught by the model's gain in the
+high range (645 mV/pC at tt). The datasheet, `doc/datasheet.rst`, lists every row with its
+source and run, the main curves and the model's long records: the model's linearity and the
+transistor chain's 0.76 % compression at 400 fC, and the pile-up of a 1 MHz Poisson train (7 to
+17 % of hits lost at a mean rate of 1 MHz, the model at tt).
 
 `signoff run signoff/crossings.toml` runs the pulse, noise and psrr benches at the crossings of
 process, supply, temperature and passives, with the same extracted tia1. The high-range gain
@@ -97,19 +109,25 @@ described with the attempts made in the design failure notes.
 ## 3. Use
 
 Two commands cover the daily work. `make sim` runs the pulse bench of the whole channel at the
-typical corner. `make test` is what CI runs: it draws tia1 (`make layout`), extracts it and joins
+typical corner. `make test` is what CI runs: it runs the model's self-checking testbench under
+Icarus Verilog and Verilator (`make model`), draws tia1 (`make layout`), extracts it and joins
 its fingers (`make extract`), runs `signoff run` on every configuration in `signoff/`, prints the
-list of open items and runs the tests of the benches' own measurement scripts. `make plots`
-redraws the layout plot in `doc/plots/`.
+list of open items and runs the tests of the project's own measurement and fitting code.
+
+After a signoff run, `make params` copies the model's fitted parameters of the three corners to
+`model/params/`, and `make plots` redraws the datasheet's curves and tables from the runs.
+`make linearity` and `make poisson` write the model's long records under `build/records/`; they
+take minutes and stay out of CI.
 
 ```
 make sim
 make test
 ```
 
-The benches need ngspice 45 and the sky130A kit under `PDK_ROOT`, the layout needs Python with
-the klayout module (`PYTHON_EXE`), Magic and Netgen, and the tests need Python 3 with pytest.
-`.ci/run` checks the tools and installs the Python packages.
+The benches need ngspice 45 and the sky130A kit under `PDK_ROOT`, the model needs Icarus Verilog
+and Verilator, the layout needs Python with the klayout module (`PYTHON_EXE`), Magic and Netgen,
+the fits and tests need Python 3 with numpy and pytest, and the plots need matplotlib.
+`.ci/run` checks the tools and installs what it uses.
 
 ## 4. Sign-off
 
