@@ -355,6 +355,9 @@ from its layout and the other blocks from their schematics:
   for the offset bench)
 - ``signoff run signoff/crossings.toml`` (the crossings, pulse, noise and psrr benches)
 - ``signoff run signoff/tia1.toml`` (DRC, LVS and the transimpedance of the drawn core)
+- ``make model`` and ``python3 -m pytest -q tests`` (the model's testbench under both
+  simulators, the known-answer cases of section 6)
+- ``make linearity`` and ``make poisson`` on the parameters fitted at tt (section 6, M4)
 
 The design review of section 5 worked on a snapshot taken before the centring, the new TIA2 and
 the start-up changes were final, in its own scratch decks.
