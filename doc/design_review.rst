@@ -318,32 +318,32 @@ ff_hot. Its findings are listed below.
      - high
      - The known answers never used the detector's rise or a second-order section. A model that ignored the rise (charge over td) passed the testbench and 81 tests and agreed within 3.98 % at ff_hot, under the 5 % row. A sign slip in the biquad killed the model and still passed the testbench
      - A second known-answer case, tests/cases/model_shaped.params (6 ns rise, second-order TIA1, TIA2's loop), against a convolution of the rational transfer with the detector pulse, in both simulators, peak to 0.2 % and shape to 0.3 % of the peak
-     - Fixed, tests/test_model.py. The two wrong copies give +3.0 % and -100 % against the 0.2 % tolerance
+     - Fixed, run ``python3 -m pytest -q tests`` (test_model.py, both simulators). The two wrong copies give +3.0 % and -100 % against the 0.2 % tolerance
    * - M2
      - medium
      - The parameter t2 is the fitted cubic's one real pole, 3.7 ns at ff_hot and 6.9 ns at tt, not R2 C2 (33 to 37 ns), and lies above the 15 MHz band at ff_hot
      - Documented in the fit and the datasheet. t2 + b1, the section's first moment, printed as tia2_delay, follows R2 C2. The product of the sections is what the model needs
-     - Open as a naming matter, no figure depends on t2 alone. The real pole is extrapolated at ff_hot
+     - Open as a naming matter, no figure depends on t2 alone. ``signoff run signoff/straw_fe.toml`` prints t2 of 6.9 / 9.9 / 3.7 ns and tia2_delay of 58.6 / 77.3 / 46.6 ns (tt / ss_cold / ff_hot). The real pole is extrapolated at ff_hot
    * - M3
      - high
      - The Poisson score credited one discriminator pulse to two hits: hits at 0 and 5 ns with one rise at 12 ns counted as two detected
      - One-to-one matching of rises to hits, missed hits split into those whose charge cannot cross the threshold and those lost to pile-up, window 100 ns because a low-range hit near the threshold fires 60 ns after it
-     - Fixed, tests/test_records.py holds the reviewer's cases
+     - Fixed, run ``python3 -m pytest -q tests`` (test_records.py holds the reviewer's cases) and ``make poisson`` (datasheet section 6.1)
    * - M4
      - medium
      - The records ran on the known-answer file with code 7 in both ranges, so the thresholds were 12 mV higher than named, and the model's linearity is exact by construction
      - Records default to model/params/tt.params with the trimmed codes that the bench writes into the file, and make linearity runs the transistor chain at tt beside the model
-     - Fixed, section 6.1 of the datasheet
+     - Fixed, runs ``make linearity``, ``make poisson`` and ``signoff sim model/records.toml linearity --corner tt`` (datasheet section 6.1)
    * - M5
      - medium
      - The testbench took its expected values from the model's own parsed variables, so a swap of r1_high and r1_low in the model's reader passed the peak and tail checks
      - The testbench reads the parameter file itself
-     - Fixed, make model
+     - Fixed, run ``make model`` (both simulators)
    * - M6
      - low
      - The C2 fault leaves the model's gain window at tt (645 mV/pC) but not at ff_hot (497 mV/pC), which its patch did not say
      - Patch text corrected
-     - The fault is caught at tt and ss_cold
+     - ``signoff run signoff/straw_fe.toml``: faults 2 of 2 caught. The 712 mV/pC at ss_cold is from a scratch run of the patched copy
 
 7. Runs
 =======

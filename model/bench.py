@@ -60,8 +60,11 @@ def ngspice(deck, folder, name, timeout=1800):
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice on {name}.sp exited with {result.returncode}, see {log}")
+    # A failed measure keeps the value of an earlier run, so it stops the bench.
     for line in result.stdout.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and "simulation(s) aborted" not in line:
+            raise BenchError(f"ngspice on {name}.sp: {line.strip()}")
+        if line.strip().startswith("meas") and line.strip().endswith("failed!"):
             raise BenchError(f"ngspice on {name}.sp: {line.strip()}")
     return result.stdout
 

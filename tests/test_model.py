@@ -162,6 +162,21 @@ def test_read_columns_refuses_the_wrong_shape(tmp_path):
         bench.read_columns(tmp_path / "none.txt", 3)
 
 
+@pytest.mark.parametrize("fails", [False, True])
+def test_ngspice_stops_on_a_failed_measure(tmp_path, fails):
+    # the second measure fails and would leave the first one's value
+    level = 2.0 if fails else 0.5
+    deck = ("* failed measure\nV1 a 0 pwl(0 0 1u 1)\nR1 a 0 1k\n.control\ntran 10n 1u\n"
+            "meas tran t_half when v(a)=0.25 rise=1\n"
+            f"meas tran t_half when v(a)={level} rise=1\necho t_half = $&t_half\n.endc\n.end\n")
+    if fails:
+        with pytest.raises(bench.BenchError):
+            bench.ngspice(deck, tmp_path, "failed")
+    else:
+        found = bench.figures(bench.ngspice(deck, tmp_path, "passed"), ["t_half"], "passed")
+        assert found["t_half"][0] == pytest.approx(0.5e-6, rel=1e-3)
+
+
 def test_compose_puts_the_corner_ahead_and_makes_includes_absolute(tmp_path):
     deck = tmp_path / "d.sp"
     deck.write_text("* title\n.include benches/include/channel.sp\nR1 a 0 1k\n.end\n")
@@ -174,13 +189,17 @@ def test_compose_puts_the_corner_ahead_and_makes_includes_absolute(tmp_path):
 # Parameter file against the model
 # ------------------------------------------------------------------------------
 
-def ideal_params():
-    params = {}
-    for line in (CASES / "model_ideal.params").read_text().splitlines():
+def read_file(path):
+    values = {}
+    for line in path.read_text().splitlines():
         if line and not line.startswith("#"):
             name, value = line.split()
-            params[name] = float(value)
-    return params
+            values[name] = float(value)
+    return values
+
+
+def ideal_params():
+    return read_file(CASES / "model_ideal.params")
 
 
 def analytic_peak(p, q, r1, a1, code):
@@ -253,15 +272,6 @@ def test_hits_output_refuses_garbled_lines(tmp_path):
 # ------------------------------------------------------------------------------
 
 SHAPED = CASES / "model_shaped.params"
-
-
-def read_file(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        if line and not line.startswith("#"):
-            name, value = line.split()
-            values[name] = float(value)
-    return values
 
 
 def convolved(p, q, low, code, step=0.005e-9, points=2 ** 17):
