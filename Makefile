@@ -10,12 +10,13 @@ MODEL_RUN  := build/model
 
 .PHONY: sim test signoff pending measure-tests layout extract plots model params linearity poisson clean
 
-# pulse bench of the whole channel at the typical corner
-sim:
+# pulse bench of the whole channel at the typical corner, on the extracted tia1
+sim: extract
 	signoff sim $(CONFIG) pulse --corner tt
 
-# what CI runs: sign-off of every configuration, the open list, own tests
-test: model signoff pending measure-tests
+# what CI runs: the own tests first because they take seconds, then the
+# model's testbench, sign-off of every configuration and the open list
+test: measure-tests model signoff pending
 
 signoff: extract
 	@for config in signoff/*.toml; do \
@@ -43,6 +44,8 @@ extract: layout
 
 # the datasheet's layout plot, curves and tables, from the last signoff runs
 plots: layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { \
+	  echo "make plots needs matplotlib: $(PYTHON) -m pip install matplotlib" >&2; exit 1; }
 	$(PYTHON_EXE) layout/plot.py build/layout/tia1.gds doc/plots/tia1_layout.png
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/tables.py

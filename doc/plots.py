@@ -4,8 +4,10 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import os
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -270,7 +272,6 @@ def rpz_code(runs, path):
 
 
 def jitter_threshold(runs, path):
-    from matplotlib.ticker import ScalarFormatter
     curves, peaks = {}, {}
     for corner in CORNERS:
         run_log = runs / "noise" / corner / "run.log"
@@ -289,6 +290,7 @@ def jitter_threshold(runs, path):
         axes.semilogy(THRESHOLDS_V[reached] * 1e3, curves[corner][reached], color=STYLE[corner],
                       linewidth=1.2, label=label)
     axes.axvline(JITTER_REF_V * 1e3, color="gray", linestyle=":", linewidth=0.8)
+    from matplotlib.ticker import ScalarFormatter
     axes.yaxis.set_major_formatter(ScalarFormatter())
     axes.yaxis.set_minor_formatter(ScalarFormatter())
     axes.set_xlim(THRESHOLDS_V[0] * 1e3, THRESHOLDS_V[-1] * 1e3)
@@ -310,23 +312,29 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=RUNS, help=f"spec folder of the run (default {RUNS})")
     parser.add_argument("--out", type=Path, default=OUT, help=f"folder for the PNG files (default {OUT})")
     args = parser.parse_args(argv)
-    args.out.mkdir(parents=True, exist_ok=True)
-
-    # Every plot is tried so that one broken run folder names all that is wrong
-    failed = []
-    for name, draw in PLOTS.items():
-        try:
-            draw(args.runs, args.out / name)
-        except DataError as error:
-            # A curve of an earlier run must not stand in for this one
-            (args.out / name).unlink(missing_ok=True)
-            failed.append(name)
-            print(f"plots.py: {name} not written: {error}", file=sys.stderr)
-        else:
-            print(f"plots.py: wrote {args.out / name}")
-    if failed:
-        print(f"plots.py: {len(failed)} of {len(PLOTS)} plots failed: {', '.join(failed)}", file=sys.stderr)
+    if not args.runs.is_dir():
+        print(f"plots.py: no run folder {args.runs}; run `signoff run signoff/straw_fe.toml` first. "
+              "The committed curves are left as they are.", file=sys.stderr)
         return 1
+
+    # Each curve is drawn into a staging folder, and the committed curves are
+    # replaced only once every one of them was drawn from this run.
+    args.out.mkdir(parents=True, exist_ok=True)
+    failed = []
+    with tempfile.TemporaryDirectory(dir=args.out) as staging:
+        for name, draw in PLOTS.items():
+            try:
+                draw(args.runs, Path(staging) / name)
+            except DataError as error:
+                failed.append(name)
+                print(f"plots.py: {name} not drawn: {error}", file=sys.stderr)
+        if failed:
+            print(f"plots.py: {len(failed)} of {len(PLOTS)} curves could not be drawn ({', '.join(failed)}), "
+                  "so none was replaced", file=sys.stderr)
+            return 1
+        for name in PLOTS:
+            os.replace(Path(staging) / name, args.out / name)
+            print(f"plots.py: wrote {args.out / name}")
     return 0
 
 

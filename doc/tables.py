@@ -406,9 +406,7 @@ def main(argv=None):
     try:
         text = document(args.runs, CONFIGS)
     except DataError as error:
-        # Tables of an earlier run must not stand in for this one
-        args.out.unlink(missing_ok=True)
-        print(f"tables.py: {args.out} not written: {error}", file=sys.stderr)
+        print(f"tables.py: {args.out} left as it is: {error}", file=sys.stderr)
         return 1
     args.out.write_text(text)
     print(f"tables.py: wrote {args.out}")

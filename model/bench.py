@@ -19,7 +19,7 @@ import sim  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
-RPZ_LINE = re.compile(r"^rpz at code (\d+) is (\S+) Ohm$")
+STRING_LINE = re.compile(r"^(rpz|r2) at code (\d+) is (\S+) Ohm$")
 TD = 100e-9
 T_RISE = 6e-9
 STEP = 0.1e-9
@@ -94,22 +94,35 @@ def read_columns(path, columns):
     return data
 
 
-def rpz_codes(text):
+def string_codes(text, string):
+    """Resistance of one string (rpz or r2) at the 16 codes, from the rpz bench's log."""
     values = {}
     for line in text.splitlines():
-        match = RPZ_LINE.match(line.strip())
-        if match:
-            values[int(match.group(1))] = float(match.group(2))
+        match = STRING_LINE.match(line.strip())
+        if match and match.group(1) == string:
+            code = int(match.group(2))
+            if code in values:
+                raise BenchError(f"{string} given twice at code {code}")
+            values[code] = float(match.group(3))
     if sorted(values) != list(range(16)):
-        raise BenchError(f"Rpz read at codes {sorted(values)}, all 16 expected")
+        raise BenchError(f"{string} read at codes {sorted(values)}, all 16 expected")
+    if min(values.values()) <= 0:
+        raise BenchError(f"{string} is not positive at every code")
     return [values[c] for c in range(16)]
+
+
+def r2_table(r2_fit, r2_dc, code):
+    """R2 at each code: the fitted value at the fit's code, scaled by the DC sweep."""
+    if not r2_fit > 0:
+        raise BenchError(f"fitted R2 is {r2_fit:g} Ohm")
+    return [r2_fit * value / r2_dc[code] for value in r2_dc]
 
 
 # ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
 
-def fit_corner(folder, chain, rpz):
+def fit_corner(folder, chain, rpz, r2):
     params = {"step": STEP, "td": TD, "t_rise": T_RISE}
     codes = {r: int(chain[f"code_{r}"][0]) for r in ("high", "low")}
     errors = {}
@@ -134,7 +147,7 @@ def fit_corner(folder, chain, rpz):
     z2 = -(data[:, 1] + 1j * data[:, 2])
     tia2 = fit.fit_tia2(freq, z2)
     pole_zero = fit.fit_pole_zero(freq, out / pre / z2, rpz[codes["high"]])
-    for key in ("r2", "t2", "b1", "b2"):
+    for key in ("t2", "b1", "b2"):
         params[key] = tia2[key]
     params["cpz"] = pole_zero["cpz"]
     errors["tia2"] = tia2["error"]
@@ -142,8 +155,12 @@ def fit_corner(folder, chain, rpz):
     errors["tia2_delay"] = tia2["delay"]
     errors["tz"] = pole_zero["tz"]
 
+    # R2 is fitted at the high range's code and follows the DC sweep at the
+    # others, so that the fit's small loop terms stay in every code.
+    r2_fitted = r2_table(tia2["r2"], r2, codes["high"])
     for code in range(16):
         params[f"rpz_{code}"] = rpz[code]
+        params[f"r2_{code}"] = r2_fitted[code]
     params["baseline"] = chain["baseline_high"][0]
     params["vbl"] = chain["vbl"][0]
     params["cmp_offset"] = chain["cmp_offset"][0]
@@ -155,9 +172,8 @@ def fit_corner(folder, chain, rpz):
 
 
 ORDER = ["step", "td", "t_rise", "r1_high", "a1_high", "a2_high", "r1_low", "a1_low", "a2_low"] \
-    + [f"rpz_{c}" for c in range(16)] \
-    + ["cpz", "r2", "t2", "b1", "b2", "baseline", "vbl", "cmp_offset", "cmp_hysteresis",
-       "cmp_delay"]
+    + [f"rpz_{c}" for c in range(16)] + [f"r2_{c}" for c in range(16)] \
+    + ["cpz", "t2", "b1", "b2", "baseline", "vbl", "cmp_offset", "cmp_hysteresis", "cmp_delay"]
 
 
 def write_params(path, params, corner, codes):
@@ -223,9 +239,10 @@ def main():
     chain = figures(text, ["cmp_offset", "cmp_hysteresis", "code_high", "peak_high",
                            "baseline_high", "delay_high", "code_low", "peak_low",
                            "baseline_low", "delay_low", "vbl"], "chain.sp")
-    rpz = rpz_codes(ngspice(compose(ROOT / "benches" / "rpz.sp", header, netlist), folder, "rpz"))
+    strings = ngspice(compose(ROOT / "benches" / "rpz.sp", header, netlist), folder, "rpz")
+    rpz, r2 = string_codes(strings, "rpz"), string_codes(strings, "r2")
 
-    params, codes, errors = fit_corner(folder, chain, rpz)
+    params, codes, errors = fit_corner(folder, chain, rpz, r2)
     write_params(folder / "params.txt", params, corner, codes)
 
     # model in both simulators, the same hits

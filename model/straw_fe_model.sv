@@ -28,19 +28,20 @@ module straw_fe_model #(
   real r1_low,  a1_low,  a2_low;
   real rpz [16];
   real cpz;
-  real r2, t2, b1, b2;
+  real r2 [16];
+  real t2, b1, b2;
   real baseline, vbl;
   real cmp_offset, cmp_hysteresis, cmp_delay;
 
   string file_name;
   int    fd;
-  logic  seen [35];
+  logic  seen [50];
   logic  loaded = 1'b0;
   string line, name;
   real   value;
   int    index;
 
-  // returns the parameter's number, 0 to 34, or -1 for an unknown name
+  // returns the parameter's number, 0 to 49, or -1 for an unknown name
   function automatic int set_param(input string key, input real v);
     int k;
     if      (key == "step"          ) begin step           = v; return  0; end
@@ -53,24 +54,27 @@ module straw_fe_model #(
     else if (key == "a1_low"        ) begin a1_low         = v; return  7; end
     else if (key == "a2_low"        ) begin a2_low         = v; return  8; end
     else if (key == "cpz"           ) begin cpz            = v; return  9; end
-    else if (key == "r2"            ) begin r2             = v; return 10; end
-    else if (key == "t2"            ) begin t2             = v; return 11; end
-    else if (key == "b1"            ) begin b1             = v; return 12; end
-    else if (key == "b2"            ) begin b2             = v; return 13; end
-    else if (key == "baseline"      ) begin baseline       = v; return 14; end
-    else if (key == "vbl"           ) begin vbl            = v; return 15; end
-    else if (key == "cmp_offset"    ) begin cmp_offset     = v; return 16; end
-    else if (key == "cmp_hysteresis") begin cmp_hysteresis = v; return 17; end
-    else if (key == "cmp_delay"     ) begin cmp_delay      = v; return 18; end
+    else if (key == "t2"            ) begin t2             = v; return 10; end
+    else if (key == "b1"            ) begin b1             = v; return 11; end
+    else if (key == "b2"            ) begin b2             = v; return 12; end
+    else if (key == "baseline"      ) begin baseline       = v; return 13; end
+    else if (key == "vbl"           ) begin vbl            = v; return 14; end
+    else if (key == "cmp_offset"    ) begin cmp_offset     = v; return 15; end
+    else if (key == "cmp_hysteresis") begin cmp_hysteresis = v; return 16; end
+    else if (key == "cmp_delay"     ) begin cmp_delay      = v; return 17; end
     else if ($sscanf(key, "rpz_%d", k) == 1 && k >= 0 && k < 16 && key == $sformatf("rpz_%0d", k)) begin
       rpz[k] = v;
-      return 19 + k;
+      return 18 + k;
+    end
+    else if ($sscanf(key, "r2_%d", k) == 1 && k >= 0 && k < 16 && key == $sformatf("r2_%0d", k)) begin
+      r2[k] = v;
+      return 34 + k;
     end
     return -1;
   endfunction
 
   initial begin
-    for (int k = 0; k < 35; k++) seen[k] = 1'b0;
+    for (int k = 0; k < 50; k++) seen[k] = 1'b0;
     file_name = PARAMS;
     if (file_name == "" && !$value$plusargs("params=%s", file_name))
       $fatal(1, "straw_fe_model: no parameter file (+params=FILE)");
@@ -88,16 +92,17 @@ module straw_fe_model #(
     end
     $fclose(fd);
 
-    for (int k = 0; k < 35; k++)
-      if (!seen[k]) $fatal(1, "straw_fe_model: parameter %0d of 35 missing in %s", k, file_name);
+    for (int k = 0; k < 50; k++)
+      if (!seen[k]) $fatal(1, "straw_fe_model: parameter %0d of 50 missing in %s", k, file_name);
 
     // only the comparator's offset may be negative
     if (step <= 0 || td <= 0 || t_rise < 0 || r1_high <= 0 || a1_high < 0 || a2_high < 0 ||
-        r1_low <= 0 || a1_low < 0 || a2_low < 0 || cpz <= 0 || r2 <= 0 || t2 <= 0 ||
+        r1_low <= 0 || a1_low < 0 || a2_low < 0 || cpz <= 0 || t2 <= 0 ||
         b1 < 0 || b2 < 0 || baseline < 0 || vbl < 0 || cmp_hysteresis < 0 || cmp_delay <= 0)
       $fatal(1, "straw_fe_model: parameter out of range in %s", file_name);
     for (int k = 0; k < 16; k++)
-      if (rpz[k] <= 0) $fatal(1, "straw_fe_model: rpz_%0d out of range in %s", k, file_name);
+      if (rpz[k] <= 0 || r2[k] <= 0)
+        $fatal(1, "straw_fe_model: rpz_%0d or r2_%0d out of range in %s", k, k, file_name);
     loaded = 1'b1;
   end
 
@@ -228,7 +233,7 @@ module straw_fe_model #(
   end
 
   // ---------------------------------------------------------------------------
-  // TIA2 shaping pole: t2 dv/dt + v = r2 i_pz
+  // TIA2 shaping pole: t2 dv/dt + v = R2(code) i_pz
   // ---------------------------------------------------------------------------
 
   real shaped, i_pz_last;
@@ -241,7 +246,7 @@ module straw_fe_model #(
   always @(posedge tick) begin
     real k;
     k = 2.0 / step;
-    shaped    <= ((k * t2 - 1.0) * shaped + r2 * (i_pz + i_pz_last)) / (k * t2 + 1.0);
+    shaped    <= ((k * t2 - 1.0) * shaped + r2[pz] * (i_pz + i_pz_last)) / (k * t2 + 1.0);
     i_pz_last <= i_pz;
   end
 

@@ -4,7 +4,8 @@
 // Needs a known-answer parameter file (+params=FILE): no rise time, a2 = 0
 // in both ranges and b1 = b2 = 0. out less its baseline is then
 //   A sum_k (1 - tz/tk) exp(-t/tk) / (tk prod_{j!=k} (1 - tj/tk))
-// over the poles td, a1 and t2, with A = Q r1 r2 / Rpz and tz = Rpz Cpz.
+// over the poles td, a1 and t2, with A = Q r1 R2 / Rpz and tz = Rpz Cpz,
+// R2 and Rpz taken at the code.
 // The testbench reads the file itself, so that a slip in the model's own
 // reader shows as a wrong answer.
 
@@ -37,8 +38,9 @@ module tb_straw_fe;
   // ---------------------------------------------------------------------------
 
   real p_td, p_t_rise, p_r1_high, p_a1_high, p_a2_high, p_r1_low, p_a1_low, p_a2_low;
-  real p_cpz, p_r2, p_t2, p_b1, p_b2, p_baseline, p_vbl;
+  real p_cpz, p_t2, p_b1, p_b2, p_baseline, p_vbl;
   real p_rpz [16];
+  real p_r2 [16];
   int  found;
 
   task automatic read_params();
@@ -62,17 +64,17 @@ module tb_straw_fe;
       else if (name == "a1_low")   p_a1_low   = value;
       else if (name == "a2_low")   p_a2_low   = value;
       else if (name == "cpz")      p_cpz      = value;
-      else if (name == "r2")       p_r2       = value;
       else if (name == "t2")       p_t2       = value;
       else if (name == "b1")       p_b1       = value;
       else if (name == "b2")       p_b2       = value;
       else if (name == "baseline") p_baseline = value;
       else if (name == "vbl")      p_vbl      = value;
       else if ($sscanf(name, "rpz_%d", index) == 1 && index >= 0 && index < 16) p_rpz[index] = value;
+      else if ($sscanf(name, "r2_%d", index) == 1 && index >= 0 && index < 16) p_r2[index] = value;
       else found--;
     end
     $fclose(fd);
-    if (found != 31) $fatal(1, "tb_straw_fe: %0d of the 31 values it needs in %s", found, file_name);
+    if (found != 46) $fatal(1, "tb_straw_fe: %0d of the 46 values it needs in %s", found, file_name);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -86,7 +88,7 @@ module tb_straw_fe;
     tau[0] = p_td;
     tau[1] = low ? p_a1_low : p_a1_high;
     tau[2] = p_t2;
-    a   = q * (low ? p_r1_low : p_r1_high) * p_r2 / p_rpz[code];
+    a   = q * (low ? p_r1_low : p_r1_high) * p_r2[code] / p_rpz[code];
     tz  = p_rpz[code] * p_cpz;
     sum = 0.0;
     for (int k = 0; k < 3; k++) begin

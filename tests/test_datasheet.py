@@ -401,3 +401,39 @@ def test_missing_file(tmp_path):
         plots.read_columns(tmp_path / "noise_out_high.txt", 2)
     with pytest.raises(plots.DataError):
         plots.transistor_pulse(tmp_path, "tt", "high")
+
+
+# ------------------------------------------------------------------------------
+# Committed curves and tables kept when a run is missing
+
+
+def committed(folder, names):
+    folder.mkdir(parents=True, exist_ok=True)
+    for index, name in enumerate(names):
+        (folder / name).write_bytes(bytes([index]) * 16)
+    return {name: (folder / name).read_bytes() for name in names}
+
+
+def test_plots_keep_curves_without_run(tmp_path):
+    out = tmp_path / "plots"
+    before = committed(out, plots.PLOTS)
+    assert plots.main(["--runs", str(tmp_path / "absent"), "--out", str(out)]) == 1
+    assert {name: (out / name).read_bytes() for name in plots.PLOTS} == before
+
+
+def test_plots_keep_curves_with_partial_run(tmp_path):
+    out = tmp_path / "plots"
+    before = committed(out, plots.PLOTS)
+    runs = tmp_path / "spec"
+    (runs / "noise" / "tt").mkdir(parents=True)
+    (runs / "noise" / "tt" / "noise_out_high.txt").write_text("1e3 1e-7\n1e4 1e-7\n")
+    assert plots.main(["--runs", str(runs), "--out", str(out)]) == 1
+    assert {name: (out / name).read_bytes() for name in plots.PLOTS} == before
+    assert sorted(path.name for path in out.iterdir()) == sorted(plots.PLOTS)
+
+
+def test_tables_keep_file_without_run(tmp_path):
+    out = tmp_path / "characteristics.rst"
+    out.write_text("committed tables\n")
+    assert tables.main(["--runs", str(tmp_path / "absent"), "--out", str(out)]) == 1
+    assert out.read_text() == "committed tables\n"

@@ -131,16 +131,49 @@ def test_spread_needs_two_simulators():
         bench.spread({"icarus": {"high": 0.05}})
 
 
-def test_rpz_codes_reads_all_sixteen():
-    text = "\n".join(f"rpz at code {c} is {58e3 + c * 4e3:g} Ohm" for c in range(16))
-    values = bench.rpz_codes("noise\n" + text)
-    assert values[0] == 58e3 and values[15] == 118e3 and values[7] == 86e3
+def sweep_log(r2_scale=1.5, skip=None):
+    lines = ["noise"]
+    for c in range(16):
+        if c != skip:
+            lines.append(f"rpz at code {c} is {58e3 + c * 4e3:g} Ohm")
+            lines.append(f"r2 at code {c} is {r2_scale * (58e3 + c * 4e3) + (300 if c == 4 else 0):g} Ohm")
+    return "\n".join(lines)
 
 
-def test_rpz_codes_refuses_a_missing_code():
-    text = "\n".join(f"rpz at code {c} is 1e4 Ohm" for c in range(16) if c != 9)
+def test_string_codes_reads_both_strings():
+    text = sweep_log()
+    rpz = bench.string_codes(text, "rpz")
+    r2 = bench.string_codes(text, "r2")
+    assert rpz[0] == 58e3 and rpz[15] == 118e3 and rpz[7] == 86e3
+    assert r2[0] == 87e3 and r2[15] == 177e3 and r2[4] == 1.5 * 74e3 + 300
+
+
+def test_string_codes_refuses_a_missing_code():
     with pytest.raises(bench.BenchError):
-        bench.rpz_codes(text)
+        bench.string_codes(sweep_log(skip=9), "rpz")
+    with pytest.raises(bench.BenchError):
+        bench.string_codes(sweep_log(skip=9), "r2")
+    only_rpz = "\n".join(line for line in sweep_log().splitlines() if not line.startswith("r2"))
+    with pytest.raises(bench.BenchError):
+        bench.string_codes(only_rpz, "r2")
+
+
+def test_string_codes_refuses_a_doubled_or_negative_value():
+    with pytest.raises(bench.BenchError):
+        bench.string_codes(sweep_log() + "\nr2 at code 3 is 9e4 Ohm", "r2")
+    with pytest.raises(bench.BenchError):
+        bench.string_codes(sweep_log().replace("r2 at code 5 is ", "r2 at code 5 is -"), "r2")
+
+
+def test_r2_table_follows_the_sweep_from_the_fit_code():
+    r2_dc = [1.5 * (58e3 + c * 4e3) for c in range(16)]
+    table = bench.r2_table(120e3, r2_dc, 9)
+    assert table[9] == pytest.approx(120e3, rel=1e-12)
+    assert table[0] == pytest.approx(120e3 * 58e3 / 94e3, rel=1e-12)
+    assert table[15] == pytest.approx(120e3 * 118e3 / 94e3, rel=1e-12)
+    assert bench.r2_table(120e3, r2_dc, 0)[0] == pytest.approx(120e3, rel=1e-12)
+    with pytest.raises(bench.BenchError):
+        bench.r2_table(0.0, r2_dc, 9)
 
 
 def test_figures_reads_and_refuses():
@@ -205,7 +238,7 @@ def ideal_params():
 def analytic_peak(p, q, r1, a1, code):
     taus = [p["td"], a1, p["t2"]]
     tz = p[f"rpz_{code}"] * p["cpz"]
-    amplitude = q * r1 * p["r2"] / p[f"rpz_{code}"]
+    amplitude = q * r1 * p[f"r2_{code}"] / p[f"rpz_{code}"]
 
     def value(t):
         total = 0.0
@@ -280,7 +313,7 @@ def convolved(p, q, low, code, step=0.005e-9, points=2 ** 17):
     a1 = p["a1_low"] if low else p["a1_high"]
     a2 = p["a2_low"] if low else p["a2_high"]
     rpz = p[f"rpz_{code}"]
-    num = np.array([r1 * p["r2"] / rpz * p["cpz"] * rpz, r1 * p["r2"] / rpz])
+    num = np.array([r1 * p[f"r2_{code}"] / rpz * p["cpz"] * rpz, r1 * p[f"r2_{code}"] / rpz])
     den = np.polymul(np.polymul([a2, a1, 1.0], [p["t2"], 1.0]), [p["b2"], p["b1"], 1.0])
     poles = np.roots(den)
     derivative = np.polyder(den)

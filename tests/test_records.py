@@ -34,7 +34,7 @@ def impulse(params, low_gain, code, t):
     suffix = "low" if low_gain else "high"
     poles = [params["td"], params[f"a1_{suffix}"], params["t2"]]
     rpz = params[f"rpz_{code}"]
-    amplitude = 1e-15 * params[f"r1_{suffix}"] * params["r2"] / rpz
+    amplitude = 1e-15 * params[f"r1_{suffix}"] * params[f"r2_{code}"] / rpz
     zero = rpz * params["cpz"]
     t = numpy.asarray(t, dtype=float)
     total = numpy.zeros_like(t)
@@ -342,8 +342,8 @@ def test_linearity_gain_matches_analytic(command, tmp_path):
 
 def test_linearity_garbled_params(command, tmp_path):
     garbled = tmp_path / "garbled.params"
-    garbled.write_text(IDEAL.read_text().replace("r2              93e3", "r2 ninety-three"))
-    assert "r2 ninety-three" in garbled.read_text()
+    garbled.write_text(IDEAL.read_text().replace("r2_7            93500", "r2_7 ninety-three"))
+    assert "r2_7 ninety-three" in garbled.read_text()
     with pytest.raises(sim.SimError):
         records.run_linearity(command, garbled, {"high": 7, "low": 7}, tmp_path / "run")
 
