@@ -12,7 +12,7 @@ Vq     q 0 dc 100
 Xhit   in q 0 hit t0=200n
 
 .control
-save v(out) v(disc_out) v(vdd) v(vbl)
+save v(out) v(disc_out) v(vdd) v(vdd_s) v(vbl)
 set hit_time = 200n
 set pz_stop = 1100n
 set thr = 0.02
@@ -40,6 +40,12 @@ foreach lgv 0 1
   echo baseline_$range = $&baseline
   echo hits = $pulses
 end
+
+* supply power at rest, ahead of the last hit, printed at every corner
+meas tran rest_source avg v(vdd_s) from=100n to=195n
+meas tran rest_supply avg v(vdd) from=100n to=195n
+let power_rest = (rest_source - rest_supply) / 0.5 * rest_supply * 1000
+echo power_rest = $&power_rest
 .endc
 
 .end
