@@ -107,7 +107,7 @@ XC12  vss   vcn    vss   vss     sky130_fd_pr__nfet_01v8     w=20 l=20 m=2 ad=5.
 * TIA1's input branch at 1/16, same fingers at a sixteenth of the width, on TIA1's
 * own gates. Edit both cells together.
 
-XM1   casc     vref_raw vss      vss    sky130_fd_pr__nfet_01v8     w=180 l=0.35 nf=36 ad=26.1 as=52.2 pd=190.8 ps=381.6
+XM1   casc     vref_raw vss      vss    sky130_fd_pr__nfet_01v8     w=240 l=0.35 nf=48 ad=34.8 as=35.53 pd=254.4 ps=259.7
 XM2   vref_raw vcn      casc     vss    sky130_fd_pr__nfet_01v8     w=30  l=0.15 nf=6  ad=4.35 as=8.7  pd=31.8  ps=63.6
 XR3   vdd_fe   lsrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=5
 XM3   ldrn     vpb      lsrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=130 l=0.5  nf=65 ad=30.16 as=37.7 pd=171.6 ps=218.4

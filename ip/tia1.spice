@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 
 * input device and cascode
-XM1   casc  in    vss   vss    sky130_fd_pr__nfet_01v8     w=2880 l=0.35 nf=576  ad=417.6 as=835.2 pd=3053 ps=6106 $ moderate inversion, Cgg 4.8 pF beside 50 pF, gm near 55 mS at 2.8 mA
+XM1   casc  in    vss   vss    sky130_fd_pr__nfet_01v8     w=3840 l=0.35 nf=768  ad=556.8 as=568.4 pd=4070.4 ps=4155.2 $ moderate inversion, Cgg 6.2 pF beside 50 pF, gm near 59 mS at 2.8 mA
 XM2   pre   vcn   casc  vss    sky130_fd_pr__nfet_01v8     w=480  l=0.15 nf=96   ad=69.6  as=139.2 pd=508.8 ps=1017.6 $ short L keeps the casc pole far above the loop
 
 * degenerated cascoded load
