@@ -2,7 +2,11 @@
 * tia2.spice    second TIA, Miller OTA with R2 || C2
 * ------------------------------------------------------------------------------
 
-.subckt tia2 in out vref ibias vdd vss
+.subckt tia2 in out vref ibias pz0 pz1 pz2 pz3 vdd vss
+
+* ------------------------------------------------------------------------------
+* Amplifier
+* ------------------------------------------------------------------------------
 
 * bias
 * The ibias node sits about 1.3 V below vdd (1.4 V at ss, 1.7 V and -20 C), so
@@ -76,41 +80,180 @@ XCl_2 out    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCl_3 out    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCl_4 out    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* feedback
-* R2 is 30 units of 4.12 kOhm (124 kOhm), the unit of tia1's Rf and Rpz, so the
-* gain follows a resistor ratio. C2 is 3 units of 0.1 pF.
-XR2_1   out    r2_1   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_2   r2_1   r2_2   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_3   r2_2   r2_3   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_4   r2_3   r2_4   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_5   r2_4   r2_5   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_6   r2_5   r2_6   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_7   r2_6   r2_7   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_8   r2_7   r2_8   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_9   r2_8   r2_9   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_10  r2_9   r2_10  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_11  r2_10  r2_11  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_12  r2_11  r2_12  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_13  r2_12  r2_13  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_14  r2_13  r2_14  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_15  r2_14  r2_15  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_16  r2_15  r2_16  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_17  r2_16  r2_17  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_18  r2_17  r2_18  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_19  r2_18  r2_19  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_20  r2_19  r2_20  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_21  r2_20  r2_21  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_22  r2_21  r2_22  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_23  r2_22  r2_23  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_24  r2_23  r2_24  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_25  r2_24  r2_25  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_26  r2_25  r2_26  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_27  r2_26  r2_27  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_28  r2_27  r2_28  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_29  r2_28  r2_29  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XR2_30  r2_29  in     vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XC2_1  out  in       sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XC2_2  out  in       sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XC2_3  out  in       sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* ------------------------------------------------------------------------------
+* Feedback
+* ------------------------------------------------------------------------------
+* R2 is three copies of tia1's pole-zero string, switches included: copy A in
+* series with B and C in parallel, so R2 is 1.5 Rpz at every code and the
+* switch resistance cancels in the ratio. Every copy must stay identical to
+* tia1's string.
+* The string's poly and switch capacitance to vss acts as a negative
+* capacitance across R2 and lags the loop. Six copies (two branches of three)
+* rang by 19 % on a step with 3 units of C2, so R2 uses the fewest copies that
+* give 1.5, and C2 is 4 units of 0.1 pF.
+
+XC2_1  out  in  sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XC2_2  out  in  sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XC2_3  out  in  sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XC2_4  out  in  sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+* copy A
+XARP1  out    a_rp1  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP2  a_rp1  a_rp2  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP3  a_rp2  a_rp3  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP4  a_rp3  a_rp4  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP5  a_rp4  a_rp5  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP6  a_rp5  a_rp6  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP7  a_rp6  a_rp7  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP8  a_rp7  a_rp8  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP9  a_rp8  a_rp9  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP10 a_rp9  a_rp10 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP11 a_rp10 a_rp11 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP12 a_rp11 a_rp12 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP13 a_rp12 a_rp13 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP14 a_rp13 a_seg0 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARS0A a_seg0 a_seg1 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XAS0N  a_seg0 pz0_b  a_seg1 vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XAS0P  a_seg0 pz0_t  a_seg1 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XARS1A a_seg1 a_s1a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARS1B a_s1a  a_seg2 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XAS1N  a_seg1 pz1_b  a_seg2 vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XAS1P  a_seg1 pz1_t  a_seg2 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XARS2A a_seg2 a_s2a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARS2B a_s2a  a_s2b  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARS2C a_s2b  a_s2c  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARS2D a_s2c  a_seg3 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XAS2N  a_seg2 pz2_b  a_seg3 vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XAS2P  a_seg2 pz2_t  a_seg3 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XARS3A a_seg3 a_s3a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARS3B a_s3a  a_s3b  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARS3C a_s3b  a_s3c  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARS3D a_s3c  a_s3d  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARS3E a_s3d  a_s3e  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARS3F a_s3e  a_s3f  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARS3G a_s3f  a_s3g  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARS3H a_s3g  mid    vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XAS3N  a_seg3 pz3_b  mid    vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XAS3P  a_seg3 pz3_t  mid    vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+
+* copy B
+XBRP1  mid    b_rp1  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP2  b_rp1  b_rp2  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP3  b_rp2  b_rp3  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP4  b_rp3  b_rp4  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP5  b_rp4  b_rp5  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP6  b_rp5  b_rp6  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP7  b_rp6  b_rp7  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP8  b_rp7  b_rp8  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP9  b_rp8  b_rp9  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP10 b_rp9  b_rp10 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP11 b_rp10 b_rp11 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP12 b_rp11 b_rp12 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP13 b_rp12 b_rp13 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP14 b_rp13 b_seg0 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRS0A b_seg0 b_seg1 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBS0N  b_seg0 pz0_b  b_seg1 vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XBS0P  b_seg0 pz0_t  b_seg1 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XBRS1A b_seg1 b_s1a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRS1B b_s1a  b_seg2 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBS1N  b_seg1 pz1_b  b_seg2 vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XBS1P  b_seg1 pz1_t  b_seg2 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XBRS2A b_seg2 b_s2a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRS2B b_s2a  b_s2b  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRS2C b_s2b  b_s2c  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRS2D b_s2c  b_seg3 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBS2N  b_seg2 pz2_b  b_seg3 vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XBS2P  b_seg2 pz2_t  b_seg3 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XBRS3A b_seg3 b_s3a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRS3B b_s3a  b_s3b  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRS3C b_s3b  b_s3c  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRS3D b_s3c  b_s3d  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRS3E b_s3d  b_s3e  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRS3F b_s3e  b_s3f  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRS3G b_s3f  b_s3g  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRS3H b_s3g  in     vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBS3N  b_seg3 pz3_b  in     vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XBS3P  b_seg3 pz3_t  in     vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+
+* copy C
+XCRP1  mid    c_rp1  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP2  c_rp1  c_rp2  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP3  c_rp2  c_rp3  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP4  c_rp3  c_rp4  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP5  c_rp4  c_rp5  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP6  c_rp5  c_rp6  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP7  c_rp6  c_rp7  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP8  c_rp7  c_rp8  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP9  c_rp8  c_rp9  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP10 c_rp9  c_rp10 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP11 c_rp10 c_rp11 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP12 c_rp11 c_rp12 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP13 c_rp12 c_rp13 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP14 c_rp13 c_seg0 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRS0A c_seg0 c_seg1 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCS0N  c_seg0 pz0_b  c_seg1 vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XCS0P  c_seg0 pz0_t  c_seg1 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XCRS1A c_seg1 c_s1a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRS1B c_s1a  c_seg2 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCS1N  c_seg1 pz1_b  c_seg2 vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XCS1P  c_seg1 pz1_t  c_seg2 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XCRS2A c_seg2 c_s2a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRS2B c_s2a  c_s2b  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRS2C c_s2b  c_s2c  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRS2D c_s2c  c_seg3 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCS2N  c_seg2 pz2_b  c_seg3 vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XCS2P  c_seg2 pz2_t  c_seg3 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XCRS3A c_seg3 c_s3a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRS3B c_s3a  c_s3b  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRS3C c_s3b  c_s3c  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRS3D c_s3c  c_s3d  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRS3E c_s3d  c_s3e  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRS3F c_s3e  c_s3f  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRS3G c_s3f  c_s3g  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRS3H c_s3g  in     vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCS3N  c_seg3 pz3_b  in     vss    sky130_fd_pr__nfet_01v8     w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XCS3P  c_seg3 pz3_t  in     vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+
+* ------------------------------------------------------------------------------
+* Switch drivers
+* ------------------------------------------------------------------------------
+* As in tia1, the pin is received on vdd and two inverters on vdd_sw drive the
+* switch gates. vdd_sw is vdd through a 320 kHz RC, which keeps supply ripple
+* off the switch channels and so off the summing node.
+
+XRSW  vdd  vdd_sw vss     sky130_fd_pr__res_high_po w=1.41 l=250                                      $ 50 kOhm
+XCSW  vss  vdd_sw vss vss sky130_fd_pr__nfet_01v8   w=60 l=20 nf=3 ad=11.6 as=11.6 pd=81.2 ps=81.2 $ 10 pF
+
+* pz0
+XI01N pz0_n    pz0      vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI01P pz0_n    pz0      vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI02N pz0_t    pz0_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI02P pz0_t    pz0_n    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI03N pz0_b    pz0_t    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI03P pz0_b    pz0_t    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pz1
+XI11N pz1_n    pz1      vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI11P pz1_n    pz1      vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI12N pz1_t    pz1_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI12P pz1_t    pz1_n    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI13N pz1_b    pz1_t    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI13P pz1_b    pz1_t    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pz2
+XI21N pz2_n    pz2      vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI21P pz2_n    pz2      vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI22N pz2_t    pz2_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI22P pz2_t    pz2_n    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI23N pz2_b    pz2_t    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI23P pz2_b    pz2_t    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pz3
+XI31N pz3_n    pz3      vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI31P pz3_n    pz3      vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI32N pz3_t    pz3_n    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI32P pz3_t    pz3_n    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI33N pz3_b    pz3_t    vss    vss    sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI33P pz3_b    pz3_t    vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends tia2
