@@ -1,4 +1,4 @@
-* rpz.sp    Pole-zero resistance of tia1 at DC over the 16 codes
+* rpz.sp    Pole-zero resistance and R2 at DC over the 16 codes
 
 * supply
 Vsup   vdd_s 0 {vdd}
@@ -11,6 +11,12 @@ Vcn    vcn 0 0
 Vpre   pre 0 0.75
 Vpzo   pzo 0 0.70
 Cdet   in 0 50p
+
+* tia2 with its bias pin tied to vdd, which turns the OTA off. The pair's
+* gate draws no current, so vsum carries the R2 current alone.
+Vout   out 0 0.75
+Vsum   sum 0 0.70
+Vref   vref 0 0.70
 
 * control pins, 1 kOhm source impedance
 Vlg    lg_s  0 0
@@ -25,6 +31,7 @@ Vpz3   pz3_s 0 0
 Rpz3   pz3_s pz3 1k
 
 Xdut   in pre pzo vdd_fe vdd_fe vcn low_gain pz0 pz1 pz2 pz3 vdd_fe vdd 0 tia1
+Xtia2  sum out vref vdd pz0 pz1 pz2 pz3 vdd 0 tia2
 
 .control
 op
@@ -36,6 +43,8 @@ let rz_kstep = $rz_step / 1000
 echo rpz_code0 = $&rz_k0
 echo rpz_code15 = $&rz_k15
 echo min_step = $&rz_kstep
+echo r2_ratio = $r2_ratio
+echo r2_ratio_dev = $r2_ratio_dev
 .endc
 
 .end

@@ -14,8 +14,9 @@ CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 
 
-def run_case(name, tmp_path, params=None, replace=None):
-    """Run one case deck from the project root and return (exit code, figures)."""
+def run_case(name, tmp_path, params=None, replace=None, log=False):
+    """Run one case deck from the project root and return (exit code, figures),
+    with the deck's standard output as a third item if log is set."""
     lines = (CASES / name).read_text().splitlines(keepends=True)
     for key, value in (params or {}).items():
         hits = 0
@@ -37,6 +38,8 @@ def run_case(name, tmp_path, params=None, replace=None):
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
+    if log:
+        return result.returncode, figures, result.stdout
     return result.returncode, figures
 
 
@@ -140,13 +143,29 @@ def test_pz_search_fails_without_supply(tmp_path):
 # rpz_sweep.ngs
 # ------------------------------------------------------------------------------
 
+RPZ_CASE = "rpz_ratio_fake.sp"
+SWEEP_LINE = re.compile(r"^(rpz|r2) at code (\d+) is (\S+) Ohm$")
+
+
 def string_steps(weights, unit=4e3):
     values = [unit * sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in range(16)]
     return min(b - a for a, b in zip(values, values[1:]))
 
 
+def ratio_figures(ratio, deviations):
+    """Mean of R2/Rpz over the codes and its largest deviation in per cent."""
+    values = [ratio * (1 + deviations.get(code, 0)) for code in range(16)]
+    mean = sum(values) / 16
+    return mean, max(abs(v - mean) for v in values) / mean * 100
+
+
+def deviation_params(first, second):
+    (ca, da), (cb, db) = first, second
+    return {"ca": ca, "da": da, "cb": cb, "db": db}
+
+
 def test_rpz_sweep_of_binary_string(tmp_path):
-    code, fig = run_case("rpz_fake.sp", tmp_path)
+    code, fig = run_case(RPZ_CASE, tmp_path)
     assert code == 0
     assert fig["code0"] == pytest.approx(75e3, rel=1e-3)
     assert fig["code15"] == pytest.approx(135e3, rel=1e-3)
@@ -156,7 +175,7 @@ def test_rpz_sweep_of_binary_string(tmp_path):
 @pytest.mark.parametrize("weights", [(2, 1, 4, 8), (1, 2, 0, 8), (1, 2, 4, 4)])
 def test_rpz_sweep_finds_miswired_or_dead_bit(tmp_path, weights):
     params = {f"w{bit}": w for bit, w in enumerate(weights)}
-    code, fig = run_case("rpz_fake.sp", tmp_path, params=params)
+    code, fig = run_case(RPZ_CASE, tmp_path, params=params)
     assert code == 0
     assert fig["step"] == pytest.approx(string_steps(weights), abs=1)
     assert fig["step"] <= 0
@@ -165,19 +184,81 @@ def test_rpz_sweep_finds_miswired_or_dead_bit(tmp_path, weights):
 @pytest.mark.parametrize("weights", [(0.5, 2, 4, 8), (1, 2, 4, 7.5)])
 def test_rpz_sweep_takes_smallest_step_early_or_late(tmp_path, weights):
     params = {f"w{bit}": w for bit, w in enumerate(weights)}
-    code, fig = run_case("rpz_fake.sp", tmp_path, params=params)
+    code, fig = run_case(RPZ_CASE, tmp_path, params=params)
     assert code == 0
     assert fig["step"] == pytest.approx(2e3, rel=1e-3)
 
 
+def test_rpz_sweep_logs_both_strings_at_every_code(tmp_path):
+    code, _, text = run_case(RPZ_CASE, tmp_path, log=True)
+    assert code == 0
+    found = {}
+    for line in text.splitlines():
+        match = SWEEP_LINE.match(line.strip())
+        if match:
+            found[(match.group(1), int(match.group(2)))] = float(match.group(3))
+    for c in range(16):
+        assert found[("rpz", c)] == pytest.approx(75e3 + 4e3 * c, rel=1e-4)
+        assert found[("r2", c)] == pytest.approx(1.5 * (75e3 + 4e3 * c), rel=1e-4)
+
+
+def test_rpz_sweep_known_ratio_without_deviation(tmp_path):
+    code, fig = run_case(RPZ_CASE, tmp_path)
+    assert code == 0
+    assert fig["ratio"] == pytest.approx(1.5, rel=1e-4)
+    assert fig["deviation"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("size", [0.04, -0.04])
+def test_rpz_sweep_known_deviation_at_one_code(tmp_path, size):
+    code, fig = run_case(RPZ_CASE, tmp_path, params={"ratio": 0.8, "ca": 9, "da": size})
+    assert code == 0
+    mean, worst = ratio_figures(0.8, {9: size})
+    assert fig["ratio"] == pytest.approx(mean, rel=1e-4)
+    assert fig["deviation"] == pytest.approx(worst, rel=1e-3)
+    assert worst == pytest.approx(3.75 / (1 + size / 16), rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [
+    ((3, 0.03), (12, -0.02)),
+    ((3, -0.03), (12, 0.02)),
+    ((3, 0.02), (12, -0.03)),
+    ((3, -0.02), (12, 0.03)),
+])
+def test_rpz_sweep_takes_worst_deviation_in_either_order(tmp_path, first, second):
+    code, fig = run_case(RPZ_CASE, tmp_path, params=deviation_params(first, second))
+    assert code == 0
+    mean, worst = ratio_figures(1.5, dict([first, second]))
+    assert fig["ratio"] == pytest.approx(mean, rel=1e-4)
+    assert fig["deviation"] == pytest.approx(worst, rel=1e-3)
+
+
 def test_rpz_sweep_fails_without_supply(tmp_path):
-    code, fig = run_case("rpz_fake.sp", tmp_path, replace=[("set supply = 1.8\n", "")])
+    code, fig = run_case(RPZ_CASE, tmp_path, replace=[("set supply = 1.8\n", "")])
     assert code != 0
     assert "step" not in fig
 
 
 def test_rpz_sweep_fails_on_open_string(tmp_path):
-    code, fig = run_case("rpz_fake.sp", tmp_path, params={"r0": "1e15"})
+    code, fig = run_case(RPZ_CASE, tmp_path, params={"r0": "1e15"})
+    assert code != 0
+    assert "step" not in fig
+
+
+def test_rpz_sweep_fails_on_open_r2(tmp_path):
+    code, fig = run_case(RPZ_CASE, tmp_path, params={"ratio": "1e12"})
+    assert code != 0
+    assert "ratio" not in fig and "deviation" not in fig
+
+
+def test_rpz_sweep_fails_without_r2_source(tmp_path):
+    code, fig = run_case(RPZ_CASE, tmp_path, replace=[("Vsum   sum 0 0.70", "Vsink  sum 0 0.70")])
+    assert code != 0
+    assert "ratio" not in fig and "deviation" not in fig
+
+
+def test_rpz_sweep_fails_on_deck_with_rpz_alone(tmp_path):
+    code, fig = run_case("rpz_fake.sp", tmp_path)
     assert code != 0
     assert "step" not in fig
 
