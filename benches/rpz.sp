@@ -36,6 +36,7 @@ Xtia2  sum out vref vdd pz0 pz1 pz2 pz3 vdd 0 tia2
 .control
 op
 set supply = $&v(vdd)
+set rz_fixed = 14
 source benches/include/rpz_sweep.ngs
 let rz_k0 = $rz_code0 / 1000
 let rz_k15 = $rz_code15 / 1000
@@ -45,6 +46,7 @@ echo rpz_code15 = $&rz_k15
 echo min_step = $&rz_kstep
 echo r2_ratio = $r2_ratio
 echo r2_ratio_dev = $r2_ratio_dev
+echo switch_units = $rz_switch
 .endc
 
 .end

@@ -233,6 +233,29 @@ def test_rpz_sweep_takes_worst_deviation_in_either_order(tmp_path, first, second
     assert fig["deviation"] == pytest.approx(worst, rel=1e-3)
 
 
+FIXED = [("set supply = 1.8\n", "set supply = 1.8\nset rz_fixed = 14\n")]
+
+
+def test_rpz_sweep_switch_in_units(tmp_path):
+    code, fig = run_case(RPZ_CASE, tmp_path, params={"r0": "56k", "rsw": 400}, replace=FIXED)
+    assert code == 0
+    assert fig["switch"] == pytest.approx(0.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("bit", [0, 3])
+def test_rpz_sweep_takes_largest_switch_early_or_late(tmp_path, bit):
+    params = {"r0": "56k", "rsw": 400, "rswk": 800, "kb": bit}
+    code, fig = run_case(RPZ_CASE, tmp_path, params=params, replace=FIXED)
+    assert code == 0
+    assert fig["switch"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_rpz_sweep_no_switch_figure_without_fixed_units(tmp_path):
+    code, fig = run_case(RPZ_CASE, tmp_path, params={"r0": "56k", "rsw": 400})
+    assert code == 0
+    assert "switch" not in fig
+
+
 def test_rpz_sweep_fails_without_supply(tmp_path):
     code, fig = run_case(RPZ_CASE, tmp_path, replace=[("set supply = 1.8\n", "")])
     assert code != 0

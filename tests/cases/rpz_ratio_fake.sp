@@ -1,9 +1,11 @@
 * rpz_ratio_fake.sp    Known pole-zero string and R2 for the code sweep
 * Rpz is r0 plus unit times the weights w0..w3 of the bits that are set, a
 * bit being set above half the supply. R2 is ratio times Rpz, scaled by
-* 1 + da at code ca and by 1 + db at code cb.
+* 1 + da at code ca and by 1 + db at code cb. Each bit that is not set adds
+* its closed bypass switch to Rpz, rsw, and rsw plus rswk for bit kb.
 
 .param r0=75k unit=4k w0=1 w1=2 w2=4 w3=8 ratio=1.5 ca=-1 da=0 cb=-1 db=0
+.param rsw=0 rswk=0 kb=-1
 
 * pins
 Vpz0   pz0_s 0 0
@@ -26,7 +28,14 @@ Bcode  code 0 v = (v(pz0) > 0.9 ? 1 : 0) + 2 * (v(pz1) > 0.9 ? 1 : 0)
 * Rpz
 Vpre   pre 0 0.75
 Vpzo   pzo 0 0.70
-Bstr   pre pzo i = (v(pre) - v(pzo)) / ({r0} + {unit} * v(bits))
+Bsw    sw 0 v = {rsw} * (4 - v(code0) - v(code1) - v(code2) - v(code3))
++ + {rswk} * ((1 - v(code0)) * (abs({kb} - 0) < 0.5 ? 1 : 0) + (1 - v(code1)) * (abs({kb} - 1) < 0.5 ? 1 : 0)
++ + (1 - v(code2)) * (abs({kb} - 2) < 0.5 ? 1 : 0) + (1 - v(code3)) * (abs({kb} - 3) < 0.5 ? 1 : 0))
+Bc0    code0 0 v = v(pz0) > 0.9 ? 1 : 0
+Bc1    code1 0 v = v(pz1) > 0.9 ? 1 : 0
+Bc2    code2 0 v = v(pz2) > 0.9 ? 1 : 0
+Bc3    code3 0 v = v(pz3) > 0.9 ? 1 : 0
+Bstr   pre pzo i = (v(pre) - v(pzo)) / ({r0} + {unit} * v(bits) + v(sw))
 
 * R2
 Vout   out 0 0.75
@@ -42,5 +51,8 @@ echo code15 = $rz_code15
 echo step = $rz_step
 echo ratio = $r2_ratio
 echo deviation = $r2_ratio_dev
+if $?rz_switch
+  echo switch = $rz_switch
+end
 .endc
 .end
