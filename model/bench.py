@@ -111,6 +111,13 @@ def string_codes(text, string):
     return [values[c] for c in range(16)]
 
 
+def tia2_slopes(first, second, r2_first, r2_second):
+    """Change of TIA2's fitted loop, b1 and b2, per ohm of R2 between two codes."""
+    if abs(r2_second - r2_first) < 1e-3 * r2_first:
+        raise BenchError(f"R2 differs too little between the two TIA2 fits ({r2_first:g}, {r2_second:g} Ohm)")
+    return {f"{key}_slope": (second[key] - first[key]) / (r2_second - r2_first) for key in ("b1", "b2")}
+
+
 def r2_table(r2_fit, r2_dc, code):
     """R2 at each code: the fitted value at the fit's code, scaled by the DC sweep."""
     if not r2_fit > 0:
@@ -139,13 +146,16 @@ def fit_corner(folder, chain, rpz, r2):
         errors[f"tia1_{r}"] = tia1["error"]
 
     # TIA2 from the current drawn at pzo, the pole-zero pair from the rest
-    # of the anode's transfer, both at the high range's code
+    # of the anode's transfer, both at the high range's code. A second TIA2
+    # fit three codes away gives its time constants' change with R2.
     data = read_columns(folder / "ac_pzo.txt", 3)
+    second = read_columns(folder / "ac_pzo_second.txt", 3)
     freq, pre, out = transfer["high"]
-    if not np.allclose(data[:, 0], freq):
+    if not (np.allclose(data[:, 0], freq) and np.allclose(second[:, 0], freq)):
         raise BenchError("the AC runs differ in frequency")
     z2 = -(data[:, 1] + 1j * data[:, 2])
     tia2 = fit.fit_tia2(freq, z2)
+    tia2_second = fit.fit_tia2(freq, -(second[:, 1] + 1j * second[:, 2]))
     pole_zero = fit.fit_pole_zero(freq, out / pre / z2, rpz[codes["high"]])
     for key in ("t2", "b1", "b2"):
         params[key] = tia2[key]
@@ -161,6 +171,12 @@ def fit_corner(folder, chain, rpz, r2):
     for code in range(16):
         params[f"rpz_{code}"] = rpz[code]
         params[f"r2_{code}"] = r2_fitted[code]
+    code_second = int(chain["code_second"][0])
+    if not 0 <= code_second < 16 or abs(code_second - codes["high"]) != 3:
+        raise BenchError(f"second TIA2 fit at code {code_second}, three from {codes['high']} expected")
+    params["r2_ref"] = r2_fitted[codes["high"]]
+    params.update(tia2_slopes(tia2, tia2_second, r2_fitted[codes["high"]], r2_fitted[code_second]))
+    errors["tia2_second"] = tia2_second["error"]
     params["baseline"] = chain["baseline_high"][0]
     params["vbl"] = chain["vbl"][0]
     params["cmp_offset"] = chain["cmp_offset"][0]
@@ -173,7 +189,8 @@ def fit_corner(folder, chain, rpz, r2):
 
 ORDER = ["step", "td", "t_rise", "r1_high", "a1_high", "a2_high", "r1_low", "a1_low", "a2_low"] \
     + [f"rpz_{c}" for c in range(16)] + [f"r2_{c}" for c in range(16)] \
-    + ["cpz", "t2", "b1", "b2", "baseline", "vbl", "cmp_offset", "cmp_hysteresis", "cmp_delay"]
+    + ["cpz", "r2_ref", "t2", "b1", "b2", "b1_slope", "b2_slope", "baseline", "vbl",
+       "cmp_offset", "cmp_hysteresis", "cmp_delay"]
 
 
 def write_params(path, params, corner, codes):
@@ -238,7 +255,7 @@ def main():
     text = ngspice(compose(ROOT / "model" / "chain.sp", header, netlist), folder, "chain")
     chain = figures(text, ["cmp_offset", "cmp_hysteresis", "code_high", "peak_high",
                            "baseline_high", "delay_high", "code_low", "peak_low",
-                           "baseline_low", "delay_low", "vbl"], "chain.sp")
+                           "baseline_low", "delay_low", "vbl", "code_second"], "chain.sp")
     strings = ngspice(compose(ROOT / "benches" / "rpz.sp", header, netlist), folder, "rpz")
     rpz, r2 = string_codes(strings, "rpz"), string_codes(strings, "r2")
 
@@ -263,6 +280,7 @@ def main():
         print(f"tau1_{r} = {params[f'a1_{r}'] * 1e9:.4f}")
         print(f"fit_tia1_{r} = {errors[f'tia1_{r}']:.3f}")
     print(f"fit_tia2 = {errors['tia2']:.3f}")
+    print(f"fit_tia2_second = {errors['tia2_second']:.3f}")
     print(f"fit_pole_zero = {errors['pole_zero']:.3f}")
     print(f"t2 = {params['t2'] * 1e9:.4f}")
     print(f"tia2_delay = {errors['tia2_delay'] * 1e9:.4f}")

@@ -76,7 +76,7 @@ foreach lgv 0 1
   wrdata $ac_file v(xdut.pre) v(out)
 end
 
-* TIA2 in place, from a current at pzo to out, high range
+* TIA2 in place, from a current at pzo to out, high range, at its code
 alter vlg dc = 0
 set pz_try = $code_high
 source benches/include/pz_apply.ngs
@@ -84,6 +84,19 @@ alter @iac[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 20 10k 1g
 wrdata ac_pzo.txt v(out)
+
+* again three codes away, for TIA2's time constants against R2
+if $code_high > 12
+  let code_second = $code_high - 3
+else
+  let code_second = $code_high + 3
+end
+set code_second = $&code_second
+set pz_try = $code_second
+source benches/include/pz_apply.ngs
+ac dec 20 10k 1g
+wrdata ac_pzo_second.txt v(out)
+echo code_second = $code_second
 .endc
 
 .end

@@ -29,19 +29,19 @@ module straw_fe_model #(
   real rpz [16];
   real cpz;
   real r2 [16];
-  real t2, b1, b2;
+  real r2_ref, t2, b1, b2, b1_slope, b2_slope;
   real baseline, vbl;
   real cmp_offset, cmp_hysteresis, cmp_delay;
 
   string file_name;
   int    fd;
-  logic  seen [50];
+  logic  seen [53];
   logic  loaded = 1'b0;
   string line, name;
   real   value;
   int    index;
 
-  // returns the parameter's number, 0 to 49, or -1 for an unknown name
+  // returns the parameter's number, 0 to 52, or -1 for an unknown name
   function automatic int set_param(input string key, input real v);
     int k;
     if      (key == "step"          ) begin step           = v; return  0; end
@@ -70,11 +70,24 @@ module straw_fe_model #(
       r2[k] = v;
       return 34 + k;
     end
+    else if (key == "r2_ref"        ) begin r2_ref         = v; return 50; end
+    else if (key == "b1_slope"      ) begin b1_slope       = v; return 51; end
+    else if (key == "b2_slope"      ) begin b2_slope       = v; return 52; end
     return -1;
   endfunction
 
+  // TIA2's loop, fitted at R2 = r2_ref, slows linearly with R2(code). Its
+  // shaping pole t2 lies above the fitted band and is kept as fitted.
+  function automatic real tia2_b1(input int code);
+    return b1 + b1_slope * (r2[code] - r2_ref);
+  endfunction
+
+  function automatic real tia2_b2(input int code);
+    return b2 + b2_slope * (r2[code] - r2_ref);
+  endfunction
+
   initial begin
-    for (int k = 0; k < 50; k++) seen[k] = 1'b0;
+    for (int k = 0; k < 53; k++) seen[k] = 1'b0;
     file_name = PARAMS;
     if (file_name == "" && !$value$plusargs("params=%s", file_name))
       $fatal(1, "straw_fe_model: no parameter file (+params=FILE)");
@@ -92,17 +105,18 @@ module straw_fe_model #(
     end
     $fclose(fd);
 
-    for (int k = 0; k < 50; k++)
-      if (!seen[k]) $fatal(1, "straw_fe_model: parameter %0d of 50 missing in %s", k, file_name);
+    for (int k = 0; k < 53; k++)
+      if (!seen[k]) $fatal(1, "straw_fe_model: parameter %0d of 53 missing in %s", k, file_name);
 
     // only the comparator's offset may be negative
     if (step <= 0 || td <= 0 || t_rise < 0 || r1_high <= 0 || a1_high < 0 || a2_high < 0 ||
-        r1_low <= 0 || a1_low < 0 || a2_low < 0 || cpz <= 0 || t2 <= 0 ||
+        r1_low <= 0 || a1_low < 0 || a2_low < 0 || cpz <= 0 || r2_ref <= 0 || t2 <= 0 ||
         b1 < 0 || b2 < 0 || baseline < 0 || vbl < 0 || cmp_hysteresis < 0 || cmp_delay <= 0)
       $fatal(1, "straw_fe_model: parameter out of range in %s", file_name);
     for (int k = 0; k < 16; k++)
-      if (rpz[k] <= 0 || r2[k] <= 0)
-        $fatal(1, "straw_fe_model: rpz_%0d or r2_%0d out of range in %s", k, k, file_name);
+      if (rpz[k] <= 0 || r2[k] <= 0 || tia2_b1(k) < 0 || tia2_b2(k) < 0)
+        $fatal(1, "straw_fe_model: rpz, r2 or TIA2's loop out of range at code %0d in %s",
+               k, file_name);
     loaded = 1'b1;
   end
 
@@ -251,7 +265,7 @@ module straw_fe_model #(
   end
 
   // ---------------------------------------------------------------------------
-  // TIA2 loop: v2 = shaped / (1 + b1 s + b2 s^2), out = baseline - v2
+  // TIA2 loop: v2 = shaped / (1 + b1(code) s + b2(code) s^2), out = baseline - v2
   // ---------------------------------------------------------------------------
 
   real v2, v2_1, shaped_1, shaped_2;
@@ -263,7 +277,7 @@ module straw_fe_model #(
 
   always @(posedge tick) begin
     v2_1     <= v2;
-    v2       <= biquad(shaped, shaped_1, shaped_2, v2, v2_1, b1, b2, step);
+    v2       <= biquad(shaped, shaped_1, shaped_2, v2, v2_1, tia2_b1(int'(pz)), tia2_b2(int'(pz)), step);
     shaped_2 <= shaped_1;
     shaped_1 <= shaped;
   end

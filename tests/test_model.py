@@ -165,6 +165,19 @@ def test_string_codes_refuses_a_doubled_or_negative_value():
         bench.string_codes(sweep_log().replace("r2 at code 5 is ", "r2 at code 5 is -"), "r2")
 
 
+def test_tia2_slopes_per_ohm():
+    first = {"t2": 5e-9, "b1": 50e-9, "b2": 1.2e-15}
+    second = {"t2": 4e-9, "b1": 60e-9, "b2": 1.5e-15}
+    slopes = bench.tia2_slopes(first, second, 100e3, 125e3)
+    assert sorted(slopes) == ["b1_slope", "b2_slope"]
+    assert slopes["b1_slope"] == pytest.approx(4e-13, rel=1e-12)
+    assert slopes["b2_slope"] == pytest.approx(1.2e-20, rel=1e-12)
+    # the other order gives the same slopes
+    assert bench.tia2_slopes(second, first, 125e3, 100e3) == pytest.approx(slopes, rel=1e-12)
+    with pytest.raises(bench.BenchError):
+        bench.tia2_slopes(first, second, 100e3, 100e3)
+
+
 def test_r2_table_follows_the_sweep_from_the_fit_code():
     r2_dc = [1.5 * (58e3 + c * 4e3) for c in range(16)]
     table = bench.r2_table(120e3, r2_dc, 9)
@@ -314,7 +327,9 @@ def convolved(p, q, low, code, step=0.005e-9, points=2 ** 17):
     a2 = p["a2_low"] if low else p["a2_high"]
     rpz = p[f"rpz_{code}"]
     num = np.array([r1 * p[f"r2_{code}"] / rpz * p["cpz"] * rpz, r1 * p[f"r2_{code}"] / rpz])
-    den = np.polymul(np.polymul([a2, a1, 1.0], [p["t2"], 1.0]), [p["b2"], p["b1"], 1.0])
+    shift = p[f"r2_{code}"] - p["r2_ref"]
+    b1, b2 = (p[k] + p[f"{k}_slope"] * shift for k in ("b1", "b2"))
+    den = np.polymul(np.polymul([a2, a1, 1.0], [p["t2"], 1.0]), [b2, b1, 1.0])
     poles = np.roots(den)
     derivative = np.polyder(den)
     t = np.arange(points) * step
