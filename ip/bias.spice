@@ -50,15 +50,87 @@ XMB5  s_rail   sink_n   vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=2      a
 * ------------------------------------------------------------------------------
 * TIA1 current
 * ------------------------------------------------------------------------------
-* The input device's current is Vgs(XMRA)/XRR, which moves far less over the
-* corners than the constant-gm current (1/R squared and the mobility). XMRB
-* holds Vgs of XMRA across XRR and passes that current to the load reference.
+* The load reference takes a MOS-only current and a knee. The MOS-only current
+* holds TIA1's current within a few percent over the resistor, process and
+* temperature corners. The knee compares a PTAT current with the Vgs/R
+* current, and both follow 1/R, so the temperature at which it turns on does
+* not move with the resistor corner. It turns on near 30 C at tt and raises
+* TIA1's current to about 4.1 mA at 85 C, where the input device has lost gm.
 
-XMRP  ref_y    core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=8     ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMRA  ref_y    ref_x    vss      vss  sky130_fd_pr__nfet_01v8     w=40 l=2 nf=4 ad=5.8 as=7.25 pd=46.9 ps=58.6
-XMRB  ib_tia1  ref_y    ref_x    vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=46.6 ps=69.9 $ lvt and wide, so that it still conducts with 20 mV across it at ss, 1.7 V, cold
+* Vgs/R loop, folded at vdd so that XMRB keeps its Vds at 1.7 V and cold
+XMRP  ref_y    core_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=8        ad=9.28 as=9.28  pd=64.58  ps=64.58
+XMRA  ref_y    ref_x    vss      vss  sky130_fd_pr__nfet_01v8     w=40 l=2 nf=4   ad=5.8  as=7.25  pd=46.9   ps=58.6
+XMRB  vgs_p    ref_y    ref_x    vss  sky130_fd_pr__nfet_01v8     w=40 l=0.5 nf=4 ad=5.8  as=8.7   pd=46.6   ps=69.9
 XRR   ref_x    vss      vss           sky130_fd_pr__res_high_po   w=1.41 l=240
-XCRY  vss      ref_y    vss      vss  sky130_fd_pr__nfet_01v8     w=10 l=10    ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCRY  vss      ref_y    vss      vss  sky130_fd_pr__nfet_01v8     w=10 l=10       ad=2.9  as=2.9   pd=20.58  ps=20.58
+XMRV  vgs_p    vgs_p    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=8 nf=5   ad=6.96 as=6.96  pd=49.74  ps=49.74 $ five units of 2.1 uA
+
+* PTAT loop, 8:1 pair in weak inversion
+XPT1  ptat_p   ptat_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=8         ad=2.32 as=2.32  pd=16.58  ps=16.58
+XPT2  ptat_n   ptat_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=8         ad=2.32 as=2.32  pd=16.58  ps=16.58
+XPT3  ptat_n   ptat_n   vss      vss  sky130_fd_pr__nfet_01v8     w=20 l=1 nf=4   ad=2.9  as=4.35  pd=21.16  ps=31.74
+XPTC  ptat_p   casc_n   ptat_c   vss  sky130_fd_pr__nfet_01v8     w=10 l=1        ad=2.9  as=2.9   pd=20.58  ps=20.58 $ holds the pair's Vds, 0.9 %/V of supply
+XPT4  ptat_c   ptat_n   ptat_s   vss  sky130_fd_pr__nfet_01v8     w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+XPTR  ptat_s   vss      vss           sky130_fd_pr__res_high_po   w=1.41 l=144.4                                       $ 2.0 uA at tt, sets the knee
+
+* PTAT loop start-up
+XPS1  ptat_k   vss      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20     ad=0.12 as=0.12  pd=1.42   ps=1.42  $ weak pull-up
+XPS2  ptat_k   ptat_n   vss      vss  sky130_fd_pr__nfet_01v8     w=40 l=1 nf=8   ad=5.8  as=7.25  pd=42.32  ps=52.9  $ twice the loop's diode, because ptat_n sits near threshold
+XPS3  ptat_p   ptat_k   vss      vss  sky130_fd_pr__nfet_01v8     w=1 l=1         ad=0.29 as=0.29  pd=2.58   ps=2.58
+
+* MOS-only loop
+* The 8:1 pair puts a PTAT voltage across XMO7, which works in triode on the
+* gate of the saturated diode XMO6, so the current holds no resistor. XMO6
+* and XMO7 take fingers of 2 um and more. With 1 um fingers the narrow-width
+* shift of their thresholds gives the loop a spread of about 15 % over the
+* corners instead of 4 %.
+XMO1  mos_p    mos_p    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=6 l=6         ad=1.74 as=1.74  pd=12.58  ps=12.58 $ L of 6, because the gates on mos_p set the loop's start-up time
+XMO2  mos_n    mos_p    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=6 l=6         ad=1.74 as=1.74  pd=12.58  ps=12.58
+XMO3  mos_h    mos_p    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=6 l=6         ad=1.74 as=1.74  pd=12.58  ps=12.58
+XMO4  mos_n    mos_n    vss      vss  sky130_fd_pr__nfet_01v8     w=40 l=1 nf=8   ad=5.8  as=7.25  pd=42.32  ps=52.9
+XMOC  mos_p    mos_h    mos_c    vss  sky130_fd_pr__nfet_01v8     w=40 l=0.5 nf=2 ad=5.8  as=11.6  pd=40.58  ps=81.16 $ holds the pair's Vds, 4 %/V of supply instead of 22 %/V
+XMO5  mos_c    mos_n    mos_x    vss  sky130_fd_pr__nfet_01v8     w=320 l=1 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+XMO6  mos_h    mos_h    vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=8 nf=2    ad=0.58 as=1.16  pd=4.58   ps=9.16
+XMO7  mos_x    mos_h    vss      vss  sky130_fd_pr__nfet_01v8     w=8 l=8 nf=2    ad=1.16 as=2.32  pd=8.58   ps=17.16 $ triode, 55 to 80 mV across it
+
+* MOS-only loop start-up
+XOS1  mos_k    vss      vdd      vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20     ad=0.12 as=0.12  pd=1.42   ps=1.42  $ weak pull-up
+XOS2  mos_k    mos_h    vss      vss  sky130_fd_pr__nfet_01v8     w=1 l=2         ad=0.29 as=0.29  pd=2.58   ps=2.58  $ weak, so that the kick lasts until the loop is near its current
+XOS3  mos_p    mos_k    vss      vss  sky130_fd_pr__nfet_01v8     w=1 l=1         ad=0.29 as=0.29  pd=2.58   ps=2.58
+
+* Vgs/R mirror
+XKV   vgs_n    vgs_p    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2   ad=2.32 as=4.64  pd=16.58  ps=33.16
+XKD   vgs_n    vgs_n    vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=8         ad=0.58 as=0.58  pd=4.58   ps=4.58
+
+* knee, the excess of twice the PTAT current over 0.4 Vgs/R
+XKP   hot      ptat_p   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2   ad=2.32 as=4.64  pd=16.58  ps=33.16
+XKS   hot      vgs_n    vss      vss  sky130_fd_pr__nfet_01v8     w=2 l=8         ad=0.58 as=0.58  pd=4.58   ps=4.58
+XKH   hot      hot      vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=4         ad=1.16 as=1.16  pd=8.58   ps=8.58
+
+* MOS-only mirror
+XSM   sum_n    mos_p    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=6        ad=3.48 as=3.48  pd=24.58  ps=24.58
+XSD   sum_n    sum_n    vss      vss  sky130_fd_pr__nfet_01v8     w=4 l=8         ad=1.16 as=1.16  pd=8.58   ps=8.58
+
+* sink gate filters
+* The loops are far noisier than a Vgs/R reference, and vpb's own filter
+* passes part of their noise to the load near 1 MHz. The MOS-only filter
+* takes 2 ps off the jitter at tt and the knee's filter 12 ps at ff_hot. The
+* start-up circuit shorts both, as it does the other gate filters, because
+* their charge would otherwise set the start-up time.
+XRFS  sum_n    sum_g    vss           sky130_fd_pr__res_high_po   w=1.41 l=500
+XSFN  sum_n    bypass   sum_g    vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15      ad=1.16 as=1.16  pd=8.58   ps=8.58
+XSFP  sum_n    hold_b   sum_g    vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35      ad=1.16 as=1.16  pd=8.58   ps=8.58
+XCFS  vss      sum_g    vss      vss  sky130_fd_pr__nfet_01v8     w=20 l=20 m=2   ad=5.8  as=5.8   pd=40.58  ps=40.58
+XRFH  hot      hot_g    vss           sky130_fd_pr__res_high_po   w=1.41 l=500
+XHFN  hot      bypass   hot_g    vss  sky130_fd_pr__nfet_01v8     w=4 l=0.15      ad=1.16 as=1.16  pd=8.58   ps=8.58
+XHFP  hot      hold_b   hot_g    vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35      ad=1.16 as=1.16  pd=8.58   ps=8.58
+XCFH  vss      hot_g    vss      vss  sky130_fd_pr__nfet_01v8     w=20 l=20       ad=5.8  as=5.8   pd=40.58  ps=40.58
+
+* sinks into the load reference
+* Cascodes on these sinks would wait for casc_n at start-up, which costs more
+* than a microsecond at ss_cold.
+XSO   ib_tia1  sum_g    vss      vss  sky130_fd_pr__nfet_01v8     w=5.42 l=8      ad=1.57 as=1.57  pd=11.42  ps=11.42 $ 10.7 uA at tt
+XHO   ib_tia1  hot_g    vss      vss  sky130_fd_pr__nfet_01v8     w=20.2 l=4 nf=4 ad=2.93 as=4.39  pd=21.36  ps=32.04 $ 5.3 uA at ff_hot
 
 * ------------------------------------------------------------------------------
 * TIA1 gate references
@@ -83,9 +155,13 @@ XM7   nref  ib_tia1 msrc vdd_fe  sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad
 XM8   nref  nref   vss   vss     sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * PMOS cascode gate
-XR9   vdd_fe csrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=200                                          $ 0.4 V keeps the load out of triode
+XR9   vdd_fe csrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=200                                          $ 0.5 V at tt, the load's Vds and source drop together
 XM9   vcp_raw vcp_raw csrc vdd_fe sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.6 ps=3.6
-XM10  vcp_raw nref vss   vss     sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
+* XM9 takes 0.45 of TIA1's reference current and 0.55 of the Vgs/R current.
+* The drop across XR9 then grows less than the load's at 85 C, and the load
+* and its cascode keep equal margins at 1.7 V.
+XM10  vcp_raw nref vss   vss     sky130_fd_pr__nfet_01v8     w=0.9 l=1   ad=0.26 as=0.26 pd=2.38 ps=2.38
+XM10B vcp_raw vgs_n vss  vss     sky130_fd_pr__nfet_01v8     w=2.75 l=8  ad=0.8  as=0.8  pd=6.08 ps=6.08
 XR10  vcp_raw vcp  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
 XS10N vcp_raw bypass vcp vss     sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS10P vcp_raw hold_b vcp vdd     sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
