@@ -58,7 +58,7 @@ XRL13 rl12  lowf  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCFL  lowf  in    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=5
 * The switch sits on the pre side, so the open branch hangs on `in` through
 * its own capacitors only.
-XSL   lowf  low_on  pre   vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
+XSL   lowf  low_on  pre   vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XSLP  lowf  low_off pre   vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 * ------------------------------------------------------------------------------
@@ -86,24 +86,25 @@ XRP12 rp11  rp12  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP13 rp12  rp13  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP14 rp13  seg0  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 
+* The bypass switches are single nfets. At the string's level, near vref,
+* a pfet beside them adds little conduction, and its gate capacitance, once
+* copied into tia2's R2, slows TIA2's loop and cost about 3 % of jitter.
+
 * bit 0, one unit
 XRS0A seg0  seg1  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XS0N  seg0  pz0_b seg1  vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XS0P  seg0  pz0_t seg1  vdd_sw    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XS0N  seg0  pz0_b seg1  vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * bit 1, two units
 XRS1A seg1  s1a   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRS1B s1a   seg2  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XS1N  seg1  pz1_b seg2  vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XS1P  seg1  pz1_t seg2  vdd_sw    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XS1N  seg1  pz1_b seg2  vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * bit 2, four units
 XRS2A seg2  s2a   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRS2B s2a   s2b   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRS2C s2b   s2c   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRS2D s2c   seg3  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XS2N  seg2  pz2_b seg3  vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XS2P  seg2  pz2_t seg3  vdd_sw    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XS2N  seg2  pz2_b seg3  vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * bit 3, eight units
 XRS3A seg3  s3a   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
@@ -114,8 +115,7 @@ XRS3E s3d   s3e   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRS3F s3e   s3f   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRS3G s3f   s3g   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRS3H s3g   pzo   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XS3N  seg3  pz3_b pzo   vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XS3P  seg3  pz3_t pzo   vdd_sw    sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XS3N  seg3  pz3_b pzo   vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * ------------------------------------------------------------------------------
 * Switch drivers

@@ -113,18 +113,15 @@ XARP12 a_rp11 a_rp12 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARP13 a_rp12 a_rp13 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARP14 a_rp13 a_seg0 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARS0A a_seg0 a_seg1 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XAS0N  a_seg0 pz0_b  a_seg1 vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XAS0P  a_seg0 pz0_t  a_seg1 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XAS0N  a_seg0 pz0_b  a_seg1 vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XARS1A a_seg1 a_s1a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARS1B a_s1a  a_seg2 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XAS1N  a_seg1 pz1_b  a_seg2 vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XAS1P  a_seg1 pz1_t  a_seg2 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XAS1N  a_seg1 pz1_b  a_seg2 vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XARS2A a_seg2 a_s2a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARS2B a_s2a  a_s2b  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARS2C a_s2b  a_s2c  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARS2D a_s2c  a_seg3 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XAS2N  a_seg2 pz2_b  a_seg3 vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XAS2P  a_seg2 pz2_t  a_seg3 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XAS2N  a_seg2 pz2_b  a_seg3 vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XARS3A a_seg3 a_s3a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARS3B a_s3a  a_s3b  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARS3C a_s3b  a_s3c  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
@@ -133,8 +130,7 @@ XARS3E a_s3d  a_s3e  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARS3F a_s3e  a_s3f  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARS3G a_s3f  a_s3g  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARS3H a_s3g  mid    vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XAS3N  a_seg3 pz3_b  mid    vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XAS3P  a_seg3 pz3_t  mid    vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XAS3N  a_seg3 pz3_b  mid    vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * copy B
 XBRP1  mid    b_rp1  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
@@ -152,18 +148,15 @@ XBRP12 b_rp11 b_rp12 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRP13 b_rp12 b_rp13 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRP14 b_rp13 b_seg0 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRS0A b_seg0 b_seg1 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XBS0N  b_seg0 pz0_b  b_seg1 vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XBS0P  b_seg0 pz0_t  b_seg1 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XBS0N  b_seg0 pz0_b  b_seg1 vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XBRS1A b_seg1 b_s1a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRS1B b_s1a  b_seg2 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XBS1N  b_seg1 pz1_b  b_seg2 vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XBS1P  b_seg1 pz1_t  b_seg2 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XBS1N  b_seg1 pz1_b  b_seg2 vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XBRS2A b_seg2 b_s2a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRS2B b_s2a  b_s2b  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRS2C b_s2b  b_s2c  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRS2D b_s2c  b_seg3 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XBS2N  b_seg2 pz2_b  b_seg3 vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XBS2P  b_seg2 pz2_t  b_seg3 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XBS2N  b_seg2 pz2_b  b_seg3 vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XBRS3A b_seg3 b_s3a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRS3B b_s3a  b_s3b  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRS3C b_s3b  b_s3c  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
@@ -172,8 +165,7 @@ XBRS3E b_s3d  b_s3e  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRS3F b_s3e  b_s3f  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRS3G b_s3f  b_s3g  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRS3H b_s3g  in     vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XBS3N  b_seg3 pz3_b  in     vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XBS3P  b_seg3 pz3_t  in     vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XBS3N  b_seg3 pz3_b  in     vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * copy C
 XCRP1  mid    c_rp1  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
@@ -191,18 +183,15 @@ XCRP12 c_rp11 c_rp12 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRP13 c_rp12 c_rp13 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRP14 c_rp13 c_seg0 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRS0A c_seg0 c_seg1 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XCS0N  c_seg0 pz0_b  c_seg1 vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XCS0P  c_seg0 pz0_t  c_seg1 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XCS0N  c_seg0 pz0_b  c_seg1 vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XCRS1A c_seg1 c_s1a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRS1B c_s1a  c_seg2 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XCS1N  c_seg1 pz1_b  c_seg2 vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XCS1P  c_seg1 pz1_t  c_seg2 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XCS1N  c_seg1 pz1_b  c_seg2 vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XCRS2A c_seg2 c_s2a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRS2B c_s2a  c_s2b  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRS2C c_s2b  c_s2c  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRS2D c_s2c  c_seg3 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XCS2N  c_seg2 pz2_b  c_seg3 vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XCS2P  c_seg2 pz2_t  c_seg3 vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XCS2N  c_seg2 pz2_b  c_seg3 vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XCRS3A c_seg3 c_s3a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRS3B c_s3a  c_s3b  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRS3C c_s3b  c_s3c  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
@@ -211,8 +200,7 @@ XCRS3E c_s3d  c_s3e  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRS3F c_s3e  c_s3f  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRS3G c_s3f  c_s3g  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRS3H c_s3g  in     vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XCS3N  c_seg3 pz3_b  in     vss    sky130_fd_pr__nfet_01v8     w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.8
-XCS3P  c_seg3 pz3_t  in     vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XCS3N  c_seg3 pz3_b  in     vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * ------------------------------------------------------------------------------
 * Switch drivers

@@ -29,8 +29,8 @@ INPUT       = Mos(3840,  0.35, 768,  1)     # XM1
 CASCODE     = Mos(480,   0.15, 96,   1)     # XM2
 LOAD        = Mos(2080,  0.5,  1040, 1)     # XM3
 LOAD_CASC   = Mos(480,   0.35, 96,   1)     # XM4
-SWITCH_N    = Mos(20,    0.15, 4,    1)     # XSL, XS*N
-SWITCH_P    = Mos(10,    0.35, 2,    1)     # XSLP, XS*P
+SWITCH_N    = Mos(16,    0.15, 4,    1)     # XSL, XS*N
+SWITCH_P    = Mos(10,    0.35, 2,    1)     # XSLP
 DRIVER_N    = Mos(1,     0.15, 1,    1)     # XI**N
 DRIVER_P    = Mos(2,     0.15, 1,    1)     # XI**P
 SUPPLY_CAP  = Mos(20,    20,   1,    3)     # XCSW
@@ -575,10 +575,13 @@ def switch_blocks(layout):
     sides = []
     for first, second, _, _ in SWITCHES:
         sides += [net for net in (first, second) if net not in sides]
+    # only the range switch is a transmission gate, the string's are nfets
     blocks = []
-    for name, kind, row, gate, ring in (("switch_n", "n", row_n, 2, "vss"), ("switch_p", "p", row_p, 3, "vdd_sw")):
-        rows = [(row, {"d": item[0], "s": item[1], "g": item[gate]}) for item in SWITCHES]
-        blocks.append(mos_block(layout, name, kind, rows, ring, [ring] + [item[gate] for item in SWITCHES], sides))
+    for name, kind, row, gate, ring, chosen in (("switch_n", "n", row_n, 2, "vss", SWITCHES),
+                                                ("switch_p", "p", row_p, 3, "vdd_sw", SWITCHES[:1])):
+        rows = [(row, {"d": item[0], "s": item[1], "g": item[gate]}) for item in chosen]
+        blocks.append(mos_block(layout, name, kind, rows, ring, [ring] + [item[gate] for item in chosen],
+                                [net for net in sides if any(net in item[:2] for item in chosen)]))
     return blocks
 
 
