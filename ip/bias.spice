@@ -142,7 +142,7 @@ XHO   ib_tia1  hot_g    vss      vss  sky130_fd_pr__nfet_01v8     w=20.2 l=4 nf=
 * their 3 us time constant would otherwise set the start-up time.
 
 * load reference, 1/260 of the load
-XR5   vdd_fe dsrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=64                                           $ matches the load's source drop
+XR5   vdd_fe dsrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=45.7                                          $ matches the load's source drop
 XM5   ib_tia1 ib_tia1 dsrc vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.2 as=1.7 pd=9.2 ps=11.6
 XR6   ib_tia1 vpb  vss           sky130_fd_pr__res_high_po   w=1.41 l=500
 XS6N  ib_tia1 bypass vpb vss     sky130_fd_pr__nfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -150,7 +150,7 @@ XS6P  ib_tia1 hold_b vpb vdd     sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 
 XC6   vdd_fe vpb   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 m=16 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ filter resistor noise at the load gate under 1 %
 
 * NMOS reference
-XR7   vdd_fe msrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=64
+XR7   vdd_fe msrc  vss           sky130_fd_pr__res_high_po   w=1.41 l=45.7
 XM7   nref  ib_tia1 msrc vdd_fe  sky130_fd_pr__pfet_01v8_lvt w=8  l=0.5  nf=4 ad=1.2  as=1.7  pd=9.2  ps=11.6
 XM8   nref  nref   vss   vss     sky130_fd_pr__nfet_01v8     w=2  l=1    ad=0.58 as=0.58 pd=4.6 ps=4.6
 
@@ -168,7 +168,7 @@ XS10P vcp_raw hold_b vcp vdd     sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 
 XC10  vdd_fe vcp   vdd_fe vdd_fe sky130_fd_pr__pfet_01v8     w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ small, so that vcp follows its high-impedance source within a microsecond at start-up
 
 * NMOS cascode gate
-XR11  vdd_fe msrc2 vss           sky130_fd_pr__res_high_po   w=1.41 l=64
+XR11  vdd_fe msrc2 vss           sky130_fd_pr__res_high_po   w=1.41 l=45.7
 XM11  vcn_raw ib_tia1 msrc2 vdd_fe sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.2 as=1.7 pd=9.2 ps=11.6
 XM12  vcn_raw vcn_raw nsrc vss   sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 XR12  nsrc  vss    vss           sky130_fd_pr__res_high_po   w=1.41 l=120                                          $ sets the input device at about 0.27 V of Vds
@@ -185,9 +185,9 @@ XC12  vss   vcn    vss   vss     sky130_fd_pr__nfet_01v8     w=20 l=20 m=2 ad=5.
 
 XM1   casc     vref_raw vss      vss    sky130_fd_pr__nfet_01v8     w=240 l=0.35 nf=48 ad=34.8 as=35.53 pd=254.4 ps=259.7
 XM2   vref_raw vcn      casc     vss    sky130_fd_pr__nfet_01v8     w=30  l=0.15 nf=6  ad=4.35 as=8.7  pd=31.8  ps=63.6
-XR3   vdd_fe   lsrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=5
+XR3   vdd_fe   lsrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=7
 XM3   ldrn     vpb      lsrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=130 l=0.5  nf=65 ad=30.16 as=37.7 pd=171.6 ps=218.4
-XM4   vref_raw vcp      ldrn     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=30  l=0.35 nf=6  ad=4.35 as=8.7  pd=31.8  ps=63.6
+XM4   vref_raw vcp      ldrn     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=60  l=0.35 nf=12 ad=8.7  as=17.4 pd=63.6  ps=127.2
 
 * ------------------------------------------------------------------------------
 * vref filter

@@ -17,9 +17,9 @@ XM1   casc  in    vss   vss    sky130_fd_pr__nfet_01v8     w=3840 l=0.35 nf=768 
 XM2   pre   vcn   casc  vss    sky130_fd_pr__nfet_01v8     w=480  l=0.15 nf=96   ad=69.6  as=139.2 pd=508.8 ps=1017.6 $ short L keeps the casc pole far above the loop
 
 * degenerated cascoded load
-XR3   vdd_fe lsrc vss          sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=80                                      $ 51 Ohm, 0.13 V, load noise near 4kT/Rs
+XR3   vdd_fe lsrc vss          sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=112                                     $ 37 Ohm, 0.15 V at 4.1 mA, load noise near 4kT/Rs
 XM3   ldrn  vpb   lsrc  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=2080 l=0.5  nf=1040 ad=482.6 as=603.2 pd=2746 ps=3494 $ 2 um fingers as in the reference device
-XM4   pre   vcp   ldrn  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=480  l=0.35 nf=96   ad=69.6  as=139.2 pd=508.8 ps=1017.6
+XM4   pre   vcp   ldrn  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=960  l=0.35 nf=192  ad=139.2 as=278.4 pd=1017.6 ps=2035.2 $ wide for a small Vdsat, so that pre can swing at 1.7 V and 85 C
 
 * compensation at pre
 XCL   pre   vss   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=40 $ GBW near 1.3 GHz, limits the noise bandwidth of the loop

@@ -28,7 +28,7 @@ class Mos:
 INPUT       = Mos(3840,  0.35, 768,  1)     # XM1
 CASCODE     = Mos(480,   0.15, 96,   1)     # XM2
 LOAD        = Mos(2080,  0.5,  1040, 1)     # XM3
-LOAD_CASC   = Mos(480,   0.35, 96,   1)     # XM4
+LOAD_CASC   = Mos(960,   0.35, 192,  1)     # XM4
 SWITCH_N    = Mos(16,    0.15, 4,    1)     # XSL, XS*N
 SWITCH_P    = Mos(10,    0.35, 2,    1)     # XSLP
 DRIVER_N    = Mos(1,     0.15, 1,    1)     # XI**N
@@ -37,7 +37,7 @@ SUPPLY_CAP  = Mos(20,    20,   1,    3)     # XCSW
 
 RES_W            = 1.41                 # res_high_po unit
 RES_L            = 16.7
-LOAD_RES_UNITS   = 80                   # XR3
+LOAD_RES_UNITS   = 112                  # XR3
 RF_UNITS         = 10                   # XRF*
 RL_UNITS         = 13                   # XRL*
 RP_UNITS         = 14                   # XRP*
