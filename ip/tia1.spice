@@ -65,10 +65,11 @@ XSLP  lowf  low_off pre   vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad
 * Pole-zero network
 * ------------------------------------------------------------------------------
 * Rpz is 14 fixed units plus 1, 2, 4 and 8 switched units, 59 to 120 kOhm
-* with the switches at tt in 16 steps near 4.5 %. Cpz with its wiring sets the
-* gain and puts tt at code 7. A segment is bypassed while its bit is 0.
+* with the switches at tt in 16 steps near 4.5 %. Cpz with its wiring puts the
+* high range at code 7 at tt, 3 at ss_cold and 12 at ff_hot. A segment is
+* bypassed while its bit is 0.
 
-XCPZ  pre   pzo   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=11 $ the drawn pre and pzo add about 0.1 pF beside it
+XCPZ  pre   pzo   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=12 $ the drawn pre and pzo add about 0.1 pF beside it
 
 * fixed part
 XRP1  pre   rp1   vss sky130_fd_pr__res_high_po w=1.41 l=16.7

@@ -47,38 +47,42 @@ XM2 first   vref tail well sky130_fd_pr__pfet_01v8_lvt w=480 l=0.6 nf=48 ad=69.6
 * mirror
 * At equal gm, nfet_01v8 makes about three times the channel noise of the lvt
 * pair, so the mirror is wide (weak inversion, low Vgs) and the resistors take
-* most of its noise current. The 0.17 V across them at ff_hot leaves the pair
-* 0.34 V.
+* much of its noise current. They drop 0.08 V at ff_hot, which leaves the pair
+* 0.34 V of Vsd there and 0.31 V at 1.7 V and 85 C. Twice the resistance left
+* it 0.21 V, where its output resistance fell by half and slowed the loop.
 XM3 first_n first_n src3 vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 XM4 first   first_n src4 vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-XR3 src3    vss     vss sky130_fd_pr__res_high_po w=2.82 l=10 $ 1.3 kOhm, area for 0.3 mV offset
-XR4 src4    vss     vss sky130_fd_pr__res_high_po w=2.82 l=10 $ 1.3 kOhm, area for 0.3 mV offset
+XR3 src3    vss     vss sky130_fd_pr__res_high_po w=5.64 l=10 $ 650 Ohm
+XR4 src4    vss     vss sky130_fd_pr__res_high_po w=5.64 l=10 $ 650 Ohm
 
 * output stage
 * XM5 with two resistor units is half of XM4 at half its current, and the pull-up
 * is a quarter of the tail, so first stays at first_n over the corners.
 XM5   out    first  src5   vss sky130_fd_pr__nfet_01v8 w=80 l=1   nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9
-XR5_1 src5   src5_1 vss        sky130_fd_pr__res_high_po w=2.82 l=10
-XR5_2 src5_1 vss    vss        sky130_fd_pr__res_high_po w=2.82 l=10
+XR5_1 src5   src5_1 vss        sky130_fd_pr__res_high_po w=5.64 l=10
+XR5_2 src5_1 vss    vss        sky130_fd_pr__res_high_po w=5.64 l=10
 XM6   out    bias_p vdd    vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8  pd=34.3 ps=42.9 $ 48 uA
 
 * compensation
-* Rz and Cc set the loop gain between 1 and 10 MHz, where it shapes the pulse
-* and its pole-zero trim. Cl rolls the loop off above that, where the pulse has
-* little energy, so that the OTA's noise is not passed up to 100 MHz.
+* Rz and Cc set the loop gain between 1 and 10 MHz, where TIA2's own loop still
+* shapes the pulse, so they move the pole-zero code at each corner. Cc of 5
+* units left the trim at code 15 at ff_hot and 1.9 mV of baseline at ss_cold,
+* 3 units take both back inside. Cl rolls the loop off above that, where the
+* pulse has little energy and TIA1's noise still rises. Each unit of Cl less
+* gains about 4 ps of jitter at tt and adds about 0.06 fC of ENC at ff_hot.
 XRz_1 first  zero_1 vss sky130_fd_pr__res_high_po w=1.41 l=16.7 $ Rz, 5 units of 4.12 kOhm
 XRz_2 zero_1 zero_2 vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRz_3 zero_2 zero_3 vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRz_4 zero_3 zero_4 vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRz_5 zero_4 zero   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XCc_1 zero   out    sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ Cc, 4 units, 5.9 pF
-XCc_2 zero   out    sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCc_3 zero   out    sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCc_4 zero   out    sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCl_1 out    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Cl, 4 units, 7.3 pF
-XCl_2 out    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCl_3 out    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCl_4 out    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc_1 zero   out    sky130_fd_pr__cap_mim_m3_1 w=27   l=27   $ Cc, 3 units, 4.4 pF
+XCc_2 zero   out    sky130_fd_pr__cap_mim_m3_1 w=27   l=27
+XCc_3 zero   out    sky130_fd_pr__cap_mim_m3_1 w=27   l=27
+XCl_1 out    vss    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ Cl, 5 units, 10 pF
+XCl_2 out    vss    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCl_3 out    vss    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCl_4 out    vss    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCl_5 out    vss    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ------------------------------------------------------------------------------
 * Feedback
@@ -90,12 +94,13 @@ XCl_4 out    vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * The string's poly and switch capacitance to vss acts as a negative
 * capacitance across R2 and lags the loop. Six copies (two branches of three)
 * rang by 19 % on a step with 3 units of C2, so R2 uses the fewest copies that
-* give 1.5, and C2 is 4 units of 0.1 pF.
+* give 1.5. C2 is 4 units of 0.11 pF, scaled with Cpz so that R2 C2 and the
+* gain stay as they were with 11 units of Cpz.
 
-XC2_1  out  in  sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XC2_2  out  in  sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XC2_3  out  in  sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XC2_4  out  in  sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XC2_1  out  in  sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39
+XC2_2  out  in  sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39
+XC2_3  out  in  sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39
+XC2_4  out  in  sky130_fd_pr__cap_mim_m3_1 w=7.39 l=7.39
 
 * copy A
 XARP1  out    a_rp1  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7

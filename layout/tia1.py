@@ -50,7 +50,7 @@ MIM_L     = 7.07
 CL_UNITS  = 40                          # XCL
 CF_UNITS  = 7                           # XCF
 CFL_UNITS = 5                           # XCFL
-CPZ_UNITS = 11                          # XCPZ
+CPZ_UNITS = 12                          # XCPZ
 
 # arrangement
 INPUT_ROWS     = 8
