@@ -48,7 +48,7 @@ XM2 first   vref tail well sky130_fd_pr__pfet_01v8_lvt w=480 l=0.6 nf=48 ad=69.6
 * At equal gm, nfet_01v8 makes about three times the channel noise of the lvt
 * pair, so the mirror is wide (weak inversion, low Vgs) and the resistors take
 * much of its noise current. They drop 0.08 V at ff_hot, which leaves the pair
-* 0.34 V of Vsd there and 0.31 V at 1.7 V and 85 C. Twice the resistance left
+* 0.34 V of Vsd there and 0.32 V at 1.7 V and 85 C. Twice the resistance left
 * it 0.21 V, where its output resistance fell by half and slowed the loop.
 XM3 first_n first_n src3 vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 XM4 first   first_n src4 vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
