@@ -345,10 +345,61 @@ ff_hot. Its findings are listed below.
      - Patch text corrected
      - ``signoff run signoff/straw_fe.toml``: faults 2 of 2 caught. The 712 mV/pC at ss_cold is from a scratch run of the patched copy
 
-7. Runs
+7. Revision 3 of the plan
+=========================
+
+The landed channel of revision 2 was reviewed with short runs at one corner at
+a time, and revision 3 of the plan was then read by a reviewer who had no part
+in it, from the specification and the revised plan. Five of its findings were
+taken in this revision and are listed below. D3 to D5, T3 and T5 (supply step,
+large hits and the bias cell's headroom) are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Now
+   * - D1
+     - high
+     - High-range gain at ff, 1.7 V, 85 C with passives low: 397.4 mV/pC, because the trim sets Rpz to td/Cpz and the peak followed the absolute R2
+     - R2 built of three copies of the Rpz string (A in series with B and C in parallel), so that it follows the code; Cpz of 12 units and C2 scaled with it to centre the codes (failure notes 20 and 30)
+     - Cured. The high range reads 481.2 to 532.3 mV/pC at the CI corners and 464.9 to 542.2 at the crossings, the low range 291.3 to 324.6, inside the window with 4 % margin. Pulse bench, ``signoff run signoff/straw_fe.toml`` and ``signoff run signoff/crossings.toml``
+   * - D2
+     - high
+     - Jitter 401 ps at tt and 507 ps at ff_hot, with a pending reason that its own split contradicted
+     - Input device of 3840/0.35 um, TIA1's current raised at 85 C, TIA2's degeneration halved and Cc of 3 units; the split redone at tt and ff_hot before and after each lever (failure note 21)
+     - Met at tt (385.5 ps) and ss_cold (342.5 ps); open at ff_hot (437.8 ps) and the hot crossings (413 to 445 ps). The slope per unit of gain at ff_hot is now 7 % above tt's, and the reason in signoff/pending gives the split. Noise bench at the CI corners and crossings
+   * - T1
+     - high
+     - With Rf, R2 and Rpz all on the code the gain goes as 1/C, a spread of about 1.50 over the crossings
+     - Rf stays fixed and only R2 follows Rpz, so the gain goes as the square root of Rf/Cf
+     - Cured. The high range spans a ratio of 1.17 over the crossings (same runs as D1)
+   * - T2
+     - high
+     - Coded strings that are not scaled copies of the Rpz string miss the ratio by -16 to +9 % of gain, and a quarter unit of switch resistance adds up to 15 % at code 0
+     - R2 of whole copies of the string with its switches, which are single nfets of 16 um under 0.1 unit at ss_cold
+     - Cured. The rpz bench sweeps R2 beside Rpz over the 16 codes at DC: R2/Rpz within 0.13 % of its mean, switches at most 0.073 unit (rows r2_ratio and switch_resistance, ``signoff run signoff/straw_fe.toml``)
+   * - T4
+     - high
+     - The first jitter budget multiplied levers that overlap, such as more gate area for the 1/f at the cost of its capacitance
+     - Budget restated with measured factors, each lever priced by a run, the hot corners allowed to stay open with three recorded attempts
+     - More gate area than 3840/0.35 um (5520/0.5 and 7680/0.35 um) raised the jitter at tt in the split runs and was not taken. The three attempts of this revision, each with its split, slope and figure, are in failure note 21
+
+The review of the landed channel also found that ``make sim`` failed in a clean
+clone, because it needs the extracted tia1, and that ``make plots`` deleted the
+committed curves when a run was missing. ``make sim`` now draws and extracts
+tia1 first, and ``make plots`` draws into a staging folder and stops with the
+name of the missing run, leaving the committed curves as they are (tests in
+tests/test_datasheet.py).
+
+8. Runs
 =======
 
-The column "Now" of sections 2 to 6 quotes these runs of this revision, with tia1 extracted
+The column "Now" of sections 2 to 7 quotes these runs of this revision, with tia1 extracted
 from its layout and the other blocks from their schematics:
 
 - ``signoff run signoff/straw_fe.toml`` (CI corners tt, ss_cold and ff_hot, 30 mismatch samples

@@ -259,51 +259,64 @@ fell from 1.74 to 1.26 fC on the same revision.
 20. Gain spread and centring
 ============================
 
-The gain follows the sheet resistance, because the trim sets Rpz to td/Cpz
-and the shaping times follow R C. Process alone moves it too: ff at 27 C
-and 1.8 V reads 4.2 % under tt, ss 1.7 % over (scratch corners with nominal
-passives). Over the CI corners and the crossings the high range spans a
-ratio of about 1.44, against 1.5 for the whole window. The drawn core adds
-0.1 pF of wiring between pre and pzo to Cpz, which moved the trim by two
-codes against the schematic, so the centring was done on the extracted core.
-With Cpz of 10 units ff_hot read 389 mV/pC, and with 11 units and the
-schematic's 18 fixed string units ss_cold read 605.6 mV/pC (the design
-review's finding F1). Cpz is 11 units, the fixed string 14 units and the
-low-range resistor 13 units, which puts the low range back near 0.6 of the
-high range. The two ends of the window are then held with about 0.5 %
-margin at ff, 1.7 V, 85 C with passives low and ss, 1.9 V, -20 C with passives
-high, against the plan's 3 %. Rf and R2 on the code, which section 4 of the
-plan names, was not built.
+On revision 2 the gain followed the absolute sheet resistance, because the
+trim sets Rpz to td/Cpz and R2 had a fixed length. The high range read 418.0
+(ff_hot) to 575.8 (ss_cold) mV/pC and 397.4 at ff, 1.7 V, 85 C with passives
+low, a spread of 1.49 against the window's 1.5, so no centring could hold
+both ends. R2 is now three copies of the Rpz string, copy A in series with B
+and C in parallel, so R2 is 1.5 Rpz at every code, R2 C2 follows td and the
+peak goes as the square root of Rf/Cf. The rpz bench holds R2/Rpz within
+0.13 % of its mean over the 16 codes at the CI corners.
+
+The drawn core adds wiring capacitance to Cpz, which moved the trim by about
+three codes against the schematic, so the centring was done on the extracted
+core. With 11 units of Cpz and the faster TIA2 loop of note 31 the trim ended
+at code 15 at ff_hot and at the crossings with passives low. Cpz is now 12
+units and C2 was scaled with it, so that R2 C2 and the gain stay put while the
+code moves down. The high range reads 481.2 to 532.3 mV/pC over the CI
+corners and 464.9 to 542.2 over the crossings, inside the window with 4 %
+margin (416 to 576), and the low range 291.3 to 324.6 (`signoff run
+signoff/straw_fe.toml` and `signoff run signoff/crossings.toml`).
 
 21. Jitter
 ==========
 
-The jitter row, now taken behind the comparator's first stage, read 536 ps at
-tt on the landed cells. Three attempts were made on this revision, all with
-the noise bench on the extracted core unless named:
+The jitter row is taken behind the comparator's first stage. On revision 2 it
+read 401 ps at tt, 362 ps at ss_cold and 507 ps at ff_hot, and up to 541 ps at
+the hot crossings, all with the noise bench on the extracted core. Three
+attempts were made on revision 3. Each line gives the noise at the first
+stage referred to the input, the slope at the crossing and the row, from the
+noise bench on the extracted core at tt and ff_hot, and the split of a
+scratch copy of the same run by device (`noise-split` of a per-device .noise
+summary).
 
-- Attempt 1, input device and current. A sweep of the input device at fixed
-  current (scratch copies of the noise bench at tt) gave 474 ps at twice the
-  width, 458 at three times, 447 at three times with L = 0.35 um and 441 at
-  four times. With 2880/0.35 um and the current held by the Vgs/R reference
-  the row read 450 ps at tt (schematic).
-- Attempt 2, TIA2 (note 19), the regulated rail and the threshold buffer:
-  463 to 406 ps at tt, 423 to 366 ps at ss_cold and 616 to 514 ps at ff_hot.
-- Attempt 3, input device at 3840/0.35 um and twice the capacitance on the
-  load gate filter: 393 ps at tt, 352 ps at ss_cold and 509 ps at ff_hot.
-  Also tried and not taken: C2 of four units (390 and 486 ps at tt and
-  ff_hot, but 1.8 mV of baseline at ff, 1.9 V, -20 C with passives high), the
-  comparator's first stage at 20 MHz (no change with the new TIA2), Rf of 12
-  units (-1 %), more load degeneration (no change).
+- Attempt 1, input device of 3840/0.35 um, TIA1's current held against the
+  resistor corner and raised at 85 C (2.85 mA at tt, 4.4 mA at ff_hot), the
+  bypass switches as single nfets and the load's headroom (notes 28 and 29):
+  0.417 mV, 1.04 mV/ns and 411.0 ps at tt, 0.418 mV, 0.89 mV/ns and 490.0 ps
+  at ff_hot. At ff_hot the input device made 47 % of the noise power, TIA1's
+  resistors 21 %, TIA2 13 % and the bias cell 12 %, and a fifth of the
+  transistors' noise was 1/f.
+- Attempt 2, TIA2's mirror and output degeneration halved to 650 Ohm, with Cl
+  of 10 pF: 0.468 mV, 1.25 mV/ns and 389.7 ps at tt, 0.510 mV, 1.24 mV/ns and
+  435.8 ps at ff_hot. The slope rose by a fifth at tt and two fifths at
+  ff_hot, but the trim ended at code 15 at ff_hot (note 31).
+- Attempt 3, Cc of 3 units and Cpz of 12 units with C2 scaled alike: 0.478 mV,
+  1.29 mV/ns and 385.5 ps at tt, 0.520 mV, 1.26 mV/ns and 437.8 ps at ff_hot.
+  The input device makes 57 % of the noise power at ff_hot (35 % of its own
+  noise is 1/f), TIA1's resistors 17 %, TIA2 12 % and the bias cell 9 %.
 
-A split of the noise at the comparator's first stage at ff_hot gives the input
-device 62 % (36 % of it flicker), the Rf units 8 %, the load 5 %, TIA2 2 % and
-the threshold buffer 3 %. ff_hot carries about the noise of tt but a slope of
-0.93 mV/ns against 1.24, because the shaping is 0.77 times as long and 85 C
-adds 9 % of thermal noise. With en C_T going as one over the square root of
-the input device's current, the missing 22 % at ff_hot needs about 1.5 times
-TIA1's current, near 9.5 mW at tt against the specification's 7 mW. The row
-stays open with 509 ps at ff_hot.
+At equal gain the slope at ff_hot is now 7 % above that at tt (1.26 mV/ns at
+481 mV/pC against 1.29 at 527), so the rise is no longer what holds the hot
+corner. What is left is the noise, 9 % higher at ff_hot, mostly the input
+device's channel noise at 85 C, and a gain 9 % lower, because the passives
+of the ff corner shorten the shaping. The hot crossings read 413 to 445 ps
+(`signoff run signoff/crossings.toml`). Also tried and not taken: the load
+gate filter capacitor as an lvt device (-5 ps at tt, but 20.8 us of start-up
+at ss_cold against the row's 20 us and the plan's 15 us), a shorter resistor
+under the PMOS cascode's gate (160 and 180 um against 200 um cost 5 and 2.4 ps
+at tt), and the NMOS cascode's reference taken from the load gate (+4 ps). The row stays open at ff_hot and at the hot
+crossings with 437.8 ps and 445.1 ps.
 
 22. Start-up detector
 =====================
@@ -377,3 +390,73 @@ matched one to one, the window is 100 ns, and the missed hits are split into
 those whose charge cannot cross the threshold on its own and those lost to
 pile-up. The record also ran on the known-answer parameter file (finding M4)
 and now takes the fitted file of the typical corner with its trimmed codes.
+
+27. R2 of six string copies
+===========================
+
+The first R2 on the code was two parallel branches of three copies of the
+Rpz string, with 3 units of C2. TIA2 rang by 19 % on a step (step bench, tt,
+schematic). The string's poly and its switches carry capacitance to vss along
+R2, which acts against C2 and lags the loop, and six copies carry twice the
+capacitance of three. R2 is now copy A in series with B and C in parallel,
+the fewest copies that give 1.5 Rpz, with C2 of 4 units, and the step bench
+gives 1.42, 1.44 and 1.58 % at tt, ss_cold and ff_hot.
+
+28. Bypass switch capacitance
+=============================
+
+The bypass switches of the Rpz string were first transmission gates. Made
+20 um wide for the switch resistance row, they gave 417 ps of jitter at tt,
+against 405 ps with the narrower gates and 407.7 ps for nfets of 20 um alone
+(scratch copies of the noise bench at tt), because each
+gate's pfet, on its own well, adds capacitance along the string, and the
+three copies of R2 carry twelve of them inside TIA2's loop. The switches are
+now single nfets of 16 um, which the low swing of the string allows. Their
+resistance stays under 0.08 unit at ss_cold (rpz bench, row
+switch_resistance).
+
+29. TIA1 load headroom at 85 C
+==============================
+
+With TIA1's current raised at 85 C, the load's source resistor of 51 Ohm and
+its cascode of 480 um left the load 44 mV (XM3) and 62 mV (XM4) of Vsd above
+Vdsat at ff, 1.7 V, 85 C with passives high, at 4.05 mA (operating point of
+the schematic channel in a scratch deck). The source resistor is now 37 Ohm
+and the cascode 960 um, with the bias cell's replica and reference resistors
+scaled alike, which gives 210 mV and 46 mV there at 4.21 mA, and the sum of
+the two margins went from 106 to 256 mV.
+
+30. TIA2's loop and the trim span
+=================================
+
+A scratch copy of the pulse bench at tt (schematic, code 8) showed pzo, TIA2's
+virtual ground, moving by 4.8 mV for 23.6 mV at pre, with a slow tail of its
+own. TIA2's loop gain is low enough in the 1 to 10 MHz band that its own
+speed shapes the pulse, so the trim code follows the loop as well as Rpz Cpz.
+With the degeneration of attempt 2 of note 21 and Cc of 5 units (7.4 pF), the
+trim ended at code 15 at ff_hot and at the crossings with passives low
+(extracted core). Moving the codes down with 13 units of Cpz left 1.91 mV of
+baseline at ss_cold, because there the search settled on the same absolute
+Rpz whatever Cpz was, and R2 C2 grew with C2. Cc of 3 units makes the loop
+faster: in the same scratch copy at ss_cold the baseline fell from 1.91 to
+1.03 mV. With Cc of 3 units and Cpz of 12, the codes lie from 2 to 13 over
+the CI corners and the crossings, the baseline of the high range is at most
+1.13 mV at the CI corners, and TIA2's step overshoot is at most 1.58 %.
+
+31. The model's TIA2 loop across codes
+======================================
+
+With R2 on the code, the model took TIA2's loop at a code from two fits,
+three codes apart, as b1 and b2 linear in R2. The first full run of the
+model bench on revision 3 (`signoff run signoff/straw_fe.toml`, extracted
+tia1) failed its agreement row by 25.6 % at ff_hot: the low range read 22.2
+against 29.85 mV of the transistors. The cubic of each fit was split into
+the shaping pole t2 and the loop's b1 and b2, and that split jumped between
+the two codes where a complex pair turned into three real poles, so the
+slopes carried the jump; at ss_cold they made b2 negative at code 10. The
+second fit is now read through its moments, d1 = t2 + b1 and d2 = b2 + t2 b1,
+with the first fit's t2, and b1 and b2 follow a power of R2 between the two
+fits, which keeps them positive at every code. The model bench then gives
+1.48, 0.81 and 1.51 % at tt, ss_cold and ff_hot (`signoff sim
+signoff/straw_fe.toml model --corner tt,ss_cold,ff_hot`), and the known-answer
+tests of the exponents are in the project's tests.

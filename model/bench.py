@@ -111,11 +111,24 @@ def string_codes(text, string):
     return [values[c] for c in range(16)]
 
 
-def tia2_slopes(first, second, r2_first, r2_second):
-    """Change of TIA2's fitted loop, b1 and b2, per ohm of R2 between two codes."""
-    if abs(r2_second - r2_first) < 1e-3 * r2_first:
+def tia2_exponents(first, second, r2_first, r2_second):
+    """Powers of R2 that TIA2's fitted loop, b1 and b2, follow between two codes.
+
+    The split of a cubic into t2 and the loop can jump between codes, where a
+    complex pair turns into three real poles, so the second fit's b1 and b2 are
+    taken with the first fit's t2 from its moments d1 = t2 + b1 and
+    d2 = b2 + t2 b1. A power keeps the loop's terms positive at every code.
+    """
+    if abs(r2_second - r2_first) < 1e-3 * r2_first or min(r2_first, r2_second) <= 0:
         raise BenchError(f"R2 differs too little between the two TIA2 fits ({r2_first:g}, {r2_second:g} Ohm)")
-    return {f"{key}_slope": (second[key] - first[key]) / (r2_second - r2_first) for key in ("b1", "b2")}
+    t2 = first["t2"]
+    b1 = second["d1"] - t2
+    b2 = second["d2"] - t2 * b1
+    if b1 <= 0 or b2 <= 0 or first["b1"] <= 0 or first["b2"] <= 0:
+        raise BenchError(f"TIA2 fits give b1 {first['b1']:g} and {b1:g} s, b2 {first['b2']:g} and {b2:g} s^2")
+    ratio = np.log(r2_second / r2_first)
+    return {"b1_exponent": float(np.log(b1 / first["b1"]) / ratio),
+            "b2_exponent": float(np.log(b2 / first["b2"]) / ratio)}
 
 
 def r2_table(r2_fit, r2_dc, code):
@@ -175,7 +188,7 @@ def fit_corner(folder, chain, rpz, r2):
     if not 0 <= code_second < 16 or abs(code_second - codes["high"]) != 3:
         raise BenchError(f"second TIA2 fit at code {code_second}, three from {codes['high']} expected")
     params["r2_ref"] = r2_fitted[codes["high"]]
-    params.update(tia2_slopes(tia2, tia2_second, r2_fitted[codes["high"]], r2_fitted[code_second]))
+    params.update(tia2_exponents(tia2, tia2_second, r2_fitted[codes["high"]], r2_fitted[code_second]))
     errors["tia2_second"] = tia2_second["error"]
     params["baseline"] = chain["baseline_high"][0]
     params["vbl"] = chain["vbl"][0]
@@ -189,7 +202,7 @@ def fit_corner(folder, chain, rpz, r2):
 
 ORDER = ["step", "td", "t_rise", "r1_high", "a1_high", "a2_high", "r1_low", "a1_low", "a2_low"] \
     + [f"rpz_{c}" for c in range(16)] + [f"r2_{c}" for c in range(16)] \
-    + ["cpz", "r2_ref", "t2", "b1", "b2", "b1_slope", "b2_slope", "baseline", "vbl",
+    + ["cpz", "r2_ref", "t2", "b1", "b2", "b1_exponent", "b2_exponent", "baseline", "vbl",
        "cmp_offset", "cmp_hysteresis", "cmp_delay"]
 
 

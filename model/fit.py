@@ -125,7 +125,7 @@ def fit_tia2(freq, z, low=10e3, high=15e6):
     if b1 < 0 or b2 < 0:
         raise FitError(f"TIA2 loop 1 + {b1:g} s + {b2:g} s^2 is not stable")
     return {"r2": -num[0], "t2": t2, "b1": b1, "b2": b2, "delay": den[1],
-            "error": worst_error(num, den, freq, z)}
+            "d1": den[1], "d2": den[2], "error": worst_error(num, den, freq, z)}
 
 
 # ------------------------------------------------------------------------------

@@ -29,7 +29,7 @@ module straw_fe_model #(
   real rpz [16];
   real cpz;
   real r2 [16];
-  real r2_ref, t2, b1, b2, b1_slope, b2_slope;
+  real r2_ref, t2, b1, b2, b1_exponent, b2_exponent;
   real baseline, vbl;
   real cmp_offset, cmp_hysteresis, cmp_delay;
 
@@ -71,19 +71,19 @@ module straw_fe_model #(
       return 34 + k;
     end
     else if (key == "r2_ref"        ) begin r2_ref         = v; return 50; end
-    else if (key == "b1_slope"      ) begin b1_slope       = v; return 51; end
-    else if (key == "b2_slope"      ) begin b2_slope       = v; return 52; end
+    else if (key == "b1_exponent"   ) begin b1_exponent    = v; return 51; end
+    else if (key == "b2_exponent"   ) begin b2_exponent    = v; return 52; end
     return -1;
   endfunction
 
-  // TIA2's loop, fitted at R2 = r2_ref, slows linearly with R2(code). Its
+  // TIA2's loop, fitted at R2 = r2_ref, follows a power of R2(code). Its
   // shaping pole t2 lies above the fitted band and is kept as fitted.
   function automatic real tia2_b1(input int code);
-    return b1 + b1_slope * (r2[code] - r2_ref);
+    return b1 * (r2[code] / r2_ref) ** b1_exponent;
   endfunction
 
   function automatic real tia2_b2(input int code);
-    return b2 + b2_slope * (r2[code] - r2_ref);
+    return b2 * (r2[code] / r2_ref) ** b2_exponent;
   endfunction
 
   initial begin

@@ -39,7 +39,7 @@ module tb_straw_fe;
 
   real p_td, p_t_rise, p_r1_high, p_a1_high, p_a2_high, p_r1_low, p_a1_low, p_a2_low;
   real p_cpz, p_t2, p_b1, p_b2, p_baseline, p_vbl;
-  real p_r2_ref, p_b1_slope, p_b2_slope;
+  real p_r2_ref, p_b1_exponent, p_b2_exponent;
   real p_rpz [16];
   real p_r2 [16];
   int  found;
@@ -67,8 +67,8 @@ module tb_straw_fe;
       else if (name == "cpz")      p_cpz      = value;
       else if (name == "t2")       p_t2       = value;
       else if (name == "r2_ref")   p_r2_ref   = value;
-      else if (name == "b1_slope") p_b1_slope = value;
-      else if (name == "b2_slope") p_b2_slope = value;
+      else if (name == "b1_exponent") p_b1_exponent = value;
+      else if (name == "b2_exponent") p_b2_exponent = value;
       else if (name == "b1")       p_b1       = value;
       else if (name == "b2")       p_b2       = value;
       else if (name == "baseline") p_baseline = value;
@@ -197,7 +197,7 @@ module tb_straw_fe;
     read_params();
     wait (u_dut.loaded);
     if (p_t_rise != 0.0 || p_a2_high != 0.0 || p_a2_low != 0.0 || p_b1 != 0.0 || p_b2 != 0.0 ||
-        p_b1_slope != 0.0 || p_b2_slope != 0.0)
+        p_b1_exponent != 0.0 || p_b2_exponent != 0.0)
       $fatal(1, "tb_straw_fe: the known answers need t_rise = a2 = b1 = b2 = 0 at every code");
     vth = p_vbl - 0.020;
 

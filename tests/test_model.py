@@ -165,17 +165,44 @@ def test_string_codes_refuses_a_doubled_or_negative_value():
         bench.string_codes(sweep_log().replace("r2 at code 5 is ", "r2 at code 5 is -"), "r2")
 
 
-def test_tia2_slopes_per_ohm():
-    first = {"t2": 5e-9, "b1": 50e-9, "b2": 1.2e-15}
-    second = {"t2": 4e-9, "b1": 60e-9, "b2": 1.5e-15}
-    slopes = bench.tia2_slopes(first, second, 100e3, 125e3)
-    assert sorted(slopes) == ["b1_slope", "b2_slope"]
-    assert slopes["b1_slope"] == pytest.approx(4e-13, rel=1e-12)
-    assert slopes["b2_slope"] == pytest.approx(1.2e-20, rel=1e-12)
-    # the other order gives the same slopes
-    assert bench.tia2_slopes(second, first, 125e3, 100e3) == pytest.approx(slopes, rel=1e-12)
+def loop(t2, b1, b2):
+    """A TIA2 fit's fields for (1 + s t2)(1 + b1 s + b2 s^2)."""
+    return {"t2": t2, "b1": b1, "b2": b2, "d1": t2 + b1, "d2": b2 + t2 * b1}
+
+
+def test_tia2_exponents_of_r2():
+    first = loop(5e-9, 50e-9, 1.2e-15)
+    second = loop(5e-9, 60e-9, 1.5e-15)
+    powers = bench.tia2_exponents(first, second, 100e3, 125e3)
+    assert sorted(powers) == ["b1_exponent", "b2_exponent"]
+    assert powers["b1_exponent"] == pytest.approx(math.log(1.2) / math.log(1.25), rel=1e-9)
+    assert powers["b2_exponent"] == pytest.approx(1.0, rel=1e-9)
+    # falling R2 from the other end gives the same powers
+    back = bench.tia2_exponents(second, first, 125e3, 100e3)
+    assert back["b1_exponent"] == pytest.approx(powers["b1_exponent"], rel=1e-9)
+    assert back["b2_exponent"] == pytest.approx(1.0, rel=1e-9)
+    # a loop that slows less than R2 against one that slows more
+    assert bench.tia2_exponents(first, loop(5e-9, 50e-9, 2.4e-15), 100e3, 200e3) == pytest.approx(
+        {"b1_exponent": 0.0, "b2_exponent": 1.0}, rel=1e-9, abs=1e-12)
     with pytest.raises(bench.BenchError):
-        bench.tia2_slopes(first, second, 100e3, 100e3)
+        bench.tia2_exponents(first, second, 100e3, 100e3)
+
+
+def test_tia2_exponents_ignore_how_the_second_cubic_was_split():
+    first = loop(5e-9, 50e-9, 1.2e-15)
+    second = loop(5e-9, 60e-9, 1.5e-15)
+    # the same cubic with its slowest real pole taken as t2 instead
+    resplit = dict(second, t2=48e-9, b1=17e-9, b2=0.16e-15)
+    assert bench.tia2_exponents(first, resplit, 100e3, 125e3) == pytest.approx(
+        bench.tia2_exponents(first, second, 100e3, 125e3), rel=1e-9)
+
+
+def test_tia2_exponents_refuse_a_second_fit_without_moments_or_with_a_bad_loop():
+    first = loop(5e-9, 50e-9, 1.2e-15)
+    with pytest.raises(KeyError):
+        bench.tia2_exponents(first, {"t2": 5e-9, "b1": 60e-9, "b2": 1.5e-15}, 100e3, 125e3)
+    with pytest.raises(bench.BenchError):
+        bench.tia2_exponents(first, loop(1e-9, 1e-9, 1e-18) | {"d1": 2e-9}, 100e3, 125e3)
 
 
 def test_r2_table_follows_the_sweep_from_the_fit_code():
@@ -327,8 +354,8 @@ def convolved(p, q, low, code, step=0.005e-9, points=2 ** 17):
     a2 = p["a2_low"] if low else p["a2_high"]
     rpz = p[f"rpz_{code}"]
     num = np.array([r1 * p[f"r2_{code}"] / rpz * p["cpz"] * rpz, r1 * p[f"r2_{code}"] / rpz])
-    shift = p[f"r2_{code}"] - p["r2_ref"]
-    b1, b2 = (p[k] + p[f"{k}_slope"] * shift for k in ("b1", "b2"))
+    ratio = p[f"r2_{code}"] / p["r2_ref"]
+    b1, b2 = (p[k] * ratio ** p[f"{k}_exponent"] for k in ("b1", "b2"))
     den = np.polymul(np.polymul([a2, a1, 1.0], [p["t2"], 1.0]), [b2, b1, 1.0])
     poles = np.roots(den)
     derivative = np.polyder(den)
