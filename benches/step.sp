@@ -1,4 +1,5 @@
 * step.sp    Small-step overshoot of tia1, tia2 and thbuf in the channel
+* (the vbl buffer's and the rail's load steps are in loadstep.sp)
 
 .param lg=0 b0=0 b1=1 b2=1 b3=0 vthv=0.68
 
@@ -23,9 +24,6 @@ Istep2 xdut.pzo 0 dc 0 pwl(0 0 500n 0 501n 100n)
 Vforce force_s 0 dc 0 pwl(0 0 500n 0 501n 5m)
 Bforce xdut.xthbuf.vth_f 0 v = v(vth) + v(force_s)
 
-* vbl buffer: 5 uA more load on the pin. rail: 0.3 mA more load on vdd_fe.
-Istep3 vbl 0 dc 0 pwl(0 0 500n 0 501n 0)
-Istep4 xdut.vdd_fe 0 dc 0 pwl(0 0 500n 0 501n 0)
 
 .control
 save v(vbl) v(xdut.pre) v(out) v(xdut.vthb) v(vth) v(vdd) v(xdut.vdd_fe)
@@ -69,21 +67,6 @@ let os_sig = v(xdut.vthb)
 source benches/include/overshoot.ngs
 echo overshoot_thbuf = $overshoot
 
-* vbl buffer and rail, ring-back after a load step
-alter vforce pwl = [ 0 0 1 0 ]
-alter istep3 pwl = [ 0 0 500n 0 501n 5u ]
-tran 0.2n 3u 0 0.2n
-let rb_sig = v(vbl)
-set rb_step = 500n
-source benches/include/ringback.ngs
-echo ringback_vbl = $ringback
-
-alter istep3 pwl = [ 0 0 1 0 ]
-alter istep4 pwl = [ 0 0 500n 0 501n 300u ]
-tran 0.2n 3u 0 0.2n
-let rb_sig = v(xdut.vdd_fe)
-source benches/include/ringback.ngs
-echo ringback_rail = $ringback
 .endc
 
 .end
