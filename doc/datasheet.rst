@@ -21,7 +21,8 @@ shaped pulse is an output for the chip's ADC.
 The chain is a low-noise TIA with a single NMOS input device and two feedback
 ranges, a pole-zero network of res_high_po units with four switched segments
 and a MIM capacitor, a second TIA that converts the network's current to a
-voltage and sets the fall time, a threshold buffer with an RC filter, and a
+voltage and sets the fall time, with a feedback resistor R2 built of three
+copies of the pole-zero string that follows the same code, a threshold buffer with an RC filter, and a
 differential comparator with a small hysteresis. A bias cell sets the
 currents and TIA1's gate voltages, and derives TIA2's reference from a 1/16
 replica of TIA1's input branch. Its buffered copy is the vbl pin, from which
@@ -37,10 +38,10 @@ The figure below shows the signal path and the support blocks.
 
               low_gain        pz3..pz0                                    vth
                  |               |                                         |
-     in o--+--[ tia1  Rf,Cf ]--pre--[ Rpz(code) || Cpz ]--pzo--[ tia2  R2||C2 ]--+--o out
-           |  single NMOS input                              (+ at vref)          |
-       detector   on vdd_fe                              [ thbuf ] <-RC-- vth     +--> disc (-)
-       50 pF                                                 vthb --------------------> disc (+) --o disc_out
+     in o--+--[ tia1  Rf,Cf ]--pre--[ Rpz(code) || Cpz ]--pzo--[ tia2 R2(code)||C2 ]--+--o out
+           |  single NMOS input                              (+ at vref)               |
+       detector   on vdd_fe                              [ thbuf ] <-RC-- vth          +--> disc (-)
+       50 pF                                                 vthb -------------------------> disc (+) --o disc_out
               [ rail ]  vdd_fe, a regulated supply for tia1 and the replica
               [ bias ]  currents, TIA1's gates, vref from a 1/16 replica of tia1's input branch,
                         vbl = buffered vref, start-up bypass of the slow filters
@@ -135,18 +136,20 @@ model of section 6 with the parameters fitted at that corner.
 The rows below are missed at one or more corners and stay open in
 signoff/pending after the attempts recorded in the design failure notes.
 
-- Discriminator jitter, 100 fC at 20 mV, high range (limit 400 ps): 401 ps at
-  tt, 362 ps at ss_cold and 507 ps at ff_hot, and 358 to 541 ps at the
-  crossings. At ff_hot the shaping is 0.77 times as long, and the input
-  device, 62 % of the noise at the comparator, would need about 1.5 times
-  TIA1's current, past the power row (failure note 21).
-- Peak gain, high range, at the crossings (limit 400 to 600 mV/pC): 397.4
-  mV/pC at ff, 1.7 V, 85 C with passives low, and 592.7 mV/pC at ss, 1.9 V,
-  -20 C with passives high. The range spans 1.49 against the window's 1.5, so
-  no centring holds both ends (failure note 20).
-- Time walk between 30 fC and 100 fC at 10 mV (stretch, limit 5 ns): 25 to
-  38 ns. A 30 fC hit peaks near 16 mV, so the threshold sits far up its
-  leading edge.
+- Discriminator jitter, 100 fC at 20 mV, high range (limit 400 ps): 385.5 ps
+  at tt, 342.5 ps at ss_cold and 437.8 ps at ff_hot, and 338.3 to 445.1 ps at
+  the crossings, open at ff_hot and at the four crossings at 85 C (413.1 to
+  445.1 ps). At ff_hot the noise referred to the input is 9 % above tt's and
+  the gain 9 % lower, while the slope per unit of gain is 7 % above tt's. The
+  input device makes 57 % of the noise power at the comparator's first stage
+  there, TIA1's resistors 17 %, TIA2 12 % and the bias cell 9 % (the split
+  of a scratch copy of the noise bench at ff_hot, attempt 3 of failure note
+  21). The figures are from the noise bench in the straw_fe and crossings runs
+  of section 8, and the three attempts of this revision, each with its split,
+  slope and figure, are in failure note 21.
+- Time walk between 30 fC and 100 fC at 10 mV (stretch, limit 5 ns): 30.4 ns
+  at tt, 37.6 ns at ss_cold and 19.8 ns at ff_hot (walk bench). A 30 fC hit
+  peaks near 16 mV, so the threshold sits far up its leading edge.
 
 5.2 Curves
 ----------
@@ -197,9 +200,9 @@ one always block per section on a 0.1 ns tick:
    * - Pole-zero pair
      - ipz = pre / Rpz(code) + Cpz d(pre)/dt
    * - TIA2 shaping pole
-     - t2 dv/dt + v = r2 ipz
+     - t2 dv/dt + v = R2(code) ipz
    * - TIA2 loop
-     - v2 = v / (1 + b1 s + b2 s^2), out = baseline - v2
+     - v2 = v / (1 + b1 s + b2 s^2), out = baseline - v2, with b1 and b2 taken at r2_ref and scaled by (R2(code) / r2_ref) to the powers b1_exponent and b2_exponent
    * - Comparator
      - fires when vth - out exceeds offset + h/2, releases below offset - h/2, after cmp_delay
 
@@ -209,15 +212,19 @@ a slow threshold ramp for the comparator's toggle points, the chain's AC
 transfer from the anode current to pre and out in each range, TIA2's
 transfer from a current drawn at pzo, and Rpz at DC over the 16 codes. It
 fits TIA1 below 30 MHz, TIA2 below 15 MHz and the pole-zero pair below
-10 MHz, writes the parameter file, runs the model under both simulators with
+10 MHz. TIA2 is fitted twice, at the trimmed code and three codes from it,
+and b1 and b2 follow a power of R2 between the two fits (failure note 31).
+R2 at each code is the rpz bench's DC sweep scaled to the fitted R2. The
+bench writes the parameter file, runs the model under both simulators with
 the same hits and prints the worst peak error. The peaks agree within
-0.07 % at tt, 0.65 % at ss_cold and 0.96 % at ff_hot, both simulators give
-the same peaks, and the model's gains are 538.6, 576.5 and 422.0 mV/pC in the
-high range against the transistors' 538.9, 575.8 and 418.0 mV/pC. The fitted
-files of the last run are model/params/tt.params, ss_cold.params and
-ff_hot.params.
+1.48 % at tt, 0.81 % at ss_cold and 1.51 % at ff_hot, both simulators give
+the same peaks, and the model's gains are 526.4, 533.8 and 481.4 mV/pC in the
+high range against the transistors' 526.6, 532.3 and 481.2 mV/pC (straw_fe
+run of section 8). The fitted files of that run are model/params/tt.params,
+ss_cold.params and ff_hot.params.
 
-The table below lists the main fitted parameters at each corner.
+The table below lists the main fitted parameters at each corner, from the
+same files.
 
 .. list-table::
    :header-rows: 1
@@ -227,49 +234,65 @@ The table below lists the main fitted parameters at each corner.
      - tt
      - ss_cold
      - ff_hot
+   * - Trimmed code, high / low range
+     - 7 / 5
+     - 3 / 2
+     - 12 / 10
    * - r1, high / low range (kOhm)
-     - 41.24 / 23.31
-     - 45.64 / 25.83
-     - 36.54 / 20.65
+     - 41.26 / 23.31
+     - 45.66 / 25.82
+     - 36.55 / 20.65
    * - a1, high / low range (ns)
-     - 46.4 / 38.4
-     - 53.3 / 45.4
-     - 43.4 / 34.0
+     - 47.5 / 39.1
+     - 53.9 / 45.8
+     - 45.1 / 34.9
    * - Rpz, code 0 / 15 (kOhm)
-     - 58.5 / 119.6
-     - 65.5 / 132.3
-     - 51.9 / 106.1
+     - 58.3 / 119.6
+     - 65.0 / 132.3
+     - 51.6 / 106.1
+   * - R2, code 0 / 15 (kOhm)
+     - 87.7 / 179.9
+     - 97.8 / 198.8
+     - 77.7 / 159.6
    * - Cpz (pF)
-     - 1.235
-     - 1.396
-     - 1.044
-   * - r2 (kOhm)
-     - 123.5
-     - 136.7
-     - 109.2
-   * - t2 (ns), b1 (ns)
-     - 6.9, 51.7
-     - 9.9, 67.4
-     - 3.7, 42.9
+     - 1.343
+     - 1.536
+     - 1.147
+   * - r2_ref, R2 at the trimmed high-range code (kOhm)
+     - 130.5
+     - 117.5
+     - 143.4
+   * - t2, b1 (ns)
+     - 43.9, 25.5
+     - 41.9, 35.1
+     - 2.1, 57.7
+   * - b1_exponent, b2_exponent
+     - 1.27, -2.46
+     - 1.41, -3.55
+     - 1.24, 0.47
    * - Comparator offset, hysteresis (mV)
-     - -0.67, 2.38
-     - -0.14, 2.33
-     - -2.81, 2.71
+     - -0.85, 2.39
+     - -0.25, 2.34
+     - -2.79, 2.70
    * - Comparator delay (ns)
-     - 12.4
-     - 14.1
-     - 11.3
+     - 12.5
+     - 14.3
+     - 10.6
 
-The real pole that the fit calls t2 lies near 7 ns at tt, because R2 C2
-(37 ns) and TIA2's loop form a complex pair near 5 MHz, which b1 and b2
-carry.
+TIA2's fitted transfer is a cubic, and where it puts its one real pole
+depends on the corner: at tt and ss_cold that pole, t2, lies near R2 C2
+(42 to 44 ns) with a complex pair in b1 and b2, while at ff_hot the pair
+takes R2 C2 and the real pole lies at 2.1 ns. The product of the sections is
+what the model needs; its first moment t2 + b1 reads 69.4, 77.1 and 59.8 ns
+at tt, ss_cold and ff_hot.
 
 6.1 Model records
 -----------------
 
 The records below are too long for CI and are make targets. The linearity
-record (`make linearity`) runs the model at tt from 10 to 400 fC in each range
-at code 7, and the transistor chain at tt at its trimmed codes
+record (`make linearity`) runs the model fitted at tt from 10 to 400 fC in
+each range at the trimmed codes (7 in the high range, 5 in the low range),
+and the transistor chain at tt at its own trimmed codes, the same
 (`signoff sim model/records.toml linearity --corner tt`).
 
 .. list-table::
@@ -282,18 +305,18 @@ at code 7, and the transistor chain at tt at its trimmed codes
      - Transistor peak at 400 fC (mV)
      - Transistor against 4 x the 100 fC peak (%)
    * - High
-     - 538.57
+     - 526.39
      - 0.000
-     - 213.94
-     - -0.76
+     - 209.56
+     - -0.52
    * - Low
-     - 326.24
+     - 314.15
      - 0.000
-     - 132.08
-     - -0.22
+     - 127.25
+     - -0.24
 
 The model is linear by construction, so its record checks only the chain of
-sections. The transistor chain compresses by 0.76 % at 400 fC in the high
+sections. The transistor chain compresses by 0.52 % at 400 fC in the high
 range.
 
 The Poisson record (`make poisson`) runs the model fitted at tt, at the
@@ -407,15 +430,15 @@ Every figure of this datasheet comes from the runs below, on the revision
 that carries this document, with tia1 extracted from its layout and every
 other block from its schematic.
 
-- ``signoff run signoff/straw_fe.toml``, report of 2026-12-21 02:13 UTC,
+- ``signoff run signoff/straw_fe.toml``, report of 2026-12-21 13:07 UTC,
   SIGNOFF OPEN (jitter open): sections 5, 5.1, 5.2 and 6.
-- ``signoff run signoff/crossings.toml``, report of 2026-12-21 02:15 UTC,
-  SIGNOFF OPEN (gain_high and jitter open): section 5.
-- ``signoff run signoff/tia1.toml``, report of 2026-12-21 02:14 UTC,
+- ``signoff run signoff/crossings.toml``, report of 2026-12-21 12:47 UTC,
+  SIGNOFF OPEN (jitter open): section 5.
+- ``signoff run signoff/tia1.toml``, report of 2026-12-21 13:08 UTC,
   SIGNOFF PASS: sections 5 and 7.
-- ``make linearity`` and ``make poisson`` on model/params/tt.params, and
-  ``signoff sim model/records.toml linearity --corner tt``, the same day:
-  section 6.1.
+- ``make linearity`` and ``make poisson`` on model/params/tt.params of the
+  straw_fe run above, and ``signoff sim model/records.toml linearity --corner
+  tt``, the same day: section 6.1.
 
 The plots are drawn by doc/plots.py and the tables of section 5 by
 doc/tables.py (``make plots``) from those runs.

@@ -343,7 +343,7 @@ ff_hot. Its findings are listed below.
      - low
      - The C2 fault leaves the model's gain window at tt (645 mV/pC) but not at ff_hot (497 mV/pC), which its patch did not say
      - Patch text corrected
-     - ``signoff run signoff/straw_fe.toml``: faults 2 of 2 caught. The 712 mV/pC at ss_cold is from a scratch run of the patched copy
+     - On revision 3 C2 is four units and the fault leaves two: ``signoff run signoff/straw_fe.toml`` catches it with 710.7, 706.5 and 679.3 mV/pC at tt, ss_cold and ff_hot (faults 2 of 2 caught), and the patch's text says so
 
 7. Revision 3 of the plan
 =========================

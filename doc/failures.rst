@@ -270,7 +270,7 @@ peak goes as the square root of Rf/Cf. The rpz bench holds R2/Rpz within
 
 The drawn core adds wiring capacitance to Cpz, which moved the trim by about
 three codes against the schematic, so the centring was done on the extracted
-core. With 11 units of Cpz and the faster TIA2 loop of note 31 the trim ended
+core. With 11 units of Cpz and the faster TIA2 loop of note 30 the trim ended
 at code 15 at ff_hot and at the crossings with passives low. Cpz is now 12
 units and C2 was scaled with it, so that R2 C2 and the gain stay put while the
 code moves down. The high range reads 481.2 to 532.3 mV/pC over the CI
@@ -300,7 +300,7 @@ summary).
 - Attempt 2, TIA2's mirror and output degeneration halved to 650 Ohm, with Cl
   of 10 pF: 0.468 mV, 1.25 mV/ns and 389.7 ps at tt, 0.510 mV, 1.24 mV/ns and
   435.8 ps at ff_hot. The slope rose by a fifth at tt and two fifths at
-  ff_hot, but the trim ended at code 15 at ff_hot (note 31).
+  ff_hot, but the trim ended at code 15 at ff_hot (note 30).
 - Attempt 3, Cc of 3 units and Cpz of 12 units with C2 scaled alike: 0.478 mV,
   1.29 mV/ns and 385.5 ps at tt, 0.520 mV, 1.26 mV/ns and 437.8 ps at ff_hot.
   The input device makes 57 % of the noise power at ff_hot (35 % of its own

@@ -14,10 +14,10 @@ hand-written SPICE subcircuit of kit devices under `ip/`, and tia1 is drawn unde
 ```
           low_gain        pz3..pz0                                    vth
              |               |                                         |
- in o--+--[ tia1  Rf,Cf ]--pre--[ Rpz(code) || Cpz ]--pzo--[ tia2  R2||C2 ]--+--o out
-       |  single NMOS input                              (+ at vref)          |
-   detector   on vdd_fe                              [ thbuf ] <-RC-- vth     +--> disc (-)
-   50 pF                                                 vthb --------------------> disc (+) --o disc_out
+ in o--+--[ tia1  Rf,Cf ]--pre--[ Rpz(code) || Cpz ]--pzo--[ tia2 R2(code)||C2 ]--+--o out
+       |  single NMOS input                              (+ at vref)               |
+   detector   on vdd_fe                              [ thbuf ] <-RC-- vth          +--> disc (-)
+   50 pF                                                 vthb -------------------------> disc (+) --o disc_out
           [ rail ]  vdd_fe, a regulated supply for tia1 and the replica
           [ bias ]  currents, TIA1's gates, vref from a 1/16 replica of tia1's input branch,
                     vbl = buffered vref, start-up bypass of the slow filters
@@ -38,95 +38,123 @@ The channel's pins are listed below.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/straw_fe.toml` on this revision. tia1 is
-simulated as Magic's capacitance extraction of its layout with parallel fingers joined
-(`make extract`), and every other block from its schematic. Every bench loads the vbl pin with
-100 kOhm and 10 pF and sets vth from it. Noise figures are .noise estimates. Limits are the
-specification's, and a row marked open is listed in `signoff/pending`.
+The figures below come from `signoff run signoff/straw_fe.toml` on this revision (report of
+2026-12-21 13:07 UTC, SIGNOFF OPEN with the jitter row open). tia1 is simulated as Magic's
+capacitance extraction of its layout with parallel fingers joined (`make extract`), and every
+other block from its schematic. Every bench loads the vbl pin with 100 kOhm and 10 pF and sets
+vth from it. Noise figures are .noise estimates. Limits are the specification's, and a row
+marked open is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Peak gain, high range (mV/pC) | 400 to 600 | 538.9 | 575.8 | 418.0 | met |
-| Peak gain, low range (mV/pC) | 240 to 360 | 330.9 | 346.7 | 266.9 | met |
-| Baseline 200 ns after the peak, high (mV) | 2 | 0.16 | 0.92 | 0.12 | met |
-| Baseline 200 ns after the peak, low (mV) | 2 | 0.02 | 0.07 | 0.13 | met |
+| Peak gain, high range (mV/pC) | 400 to 600 | 526.6 | 532.3 | 481.2 | met |
+| Peak gain, low range (mV/pC) | 240 to 360 | 318.9 | 320.0 | 298.5 | met |
+| Baseline 200 ns after the peak, high (mV) | 2 | 0.53 | 1.13 | 0.26 | met |
+| Baseline 200 ns after the peak, low (mV) | 2 | 0.19 | 0.28 | 0.07 | met |
 | Discriminator pulses per 100 fC hit | 1 | 1 | 1 | 1 | met |
 | 1 MHz train, hits in error | 0 | 0 | | | met |
-| Supply ripple at the discriminator input (mV) | 2.5 | 0.50 | 0.40 | 0.58 | met |
+| Supply ripple at the discriminator input (mV) | 2.5 | 0.44 | 0.37 | 0.70 | met |
 | False triggers under supply ripple | 0 | 0 | 0 | 0 | met |
-| ENC, high range, .noise estimate (fC) | 2 | 0.94 | 0.72 | 1.20 | met |
-| Jitter, 100 fC at 20 mV, .noise estimate (ps) | 400 | 401 | 362 | 507 | open |
-| Jitter in the low range, printed only (ps) | | 533 | 493 | 654 | |
-| Discriminator offset, sigma of 30 samples (mV) | 4 | 1.96 | | | met |
-| Supply power at rest (mW) | 7 | 6.63 | | | met |
-| TIA1 step overshoot, both ranges (%) | 10 | 0.12 | 0.09 | 0.17 | met |
-| TIA2 overshoot on its own loop (%) | 10 | 1.65 | 1.40 | 3.24 | met |
-| Threshold buffer step overshoot (%) | 10 | 0.008 | 0 | 0 | met |
-| Start-up settling to 2 mV (us) | 20 | 12.3 | 14.9 | 13.0 | met |
-| Model against transistors, 100 fC peak (%) | 5 | 0.07 | 0.65 | 0.96 | met |
-| Time walk, 30 to 100 fC, stretch (ns) | 5 | 32.3 | 38.0 | 25.1 | missed, stretch |
+| ENC, high range, .noise estimate (fC) | 2 | 0.95 | 0.74 | 1.13 | met |
+| Jitter, 100 fC at 20 mV, .noise estimate (ps) | 400 | 385.5 | 342.5 | 437.8 | open |
+| Jitter in the low range, printed only (ps) | | 533.8 | 504.8 | 556.2 | |
+| Discriminator offset, sigma of 30 samples (mV) | 4 | 2.10 | | | met |
+| Supply power at rest (mW) | 7 | 6.83 | | | met |
+| TIA1 step overshoot, both ranges (%) | 10 | 0.15 | 0.11 | 0.19 | met |
+| TIA2 overshoot on its own loop (%) | 10 | 1.42 | 1.44 | 1.58 | met |
+| Threshold buffer step overshoot (%) | 10 | 0.002 | 0.006 | 0.006 | met |
+| Start-up settling to 2 mV (us) | 20 | 12.9 | 13.7 | 12.9 | met |
+| Model against transistors, 100 fC peak (%) | 5 | 1.48 | 0.81 | 1.51 | met |
+| Time walk, 30 to 100 fC, stretch (ns) | 5 | 30.4 | 37.6 | 19.8 | missed, stretch, open |
 | Two hits 1 us apart resolved, stretch | 1 | 1 | 1 | 1 | met |
+
+The specification states the supply power at the typical corner. The same power bench at the
+other two corners (`signoff sim signoff/straw_fe.toml power --corner ss_cold,ff_hot`) reads
+6.16 mW at ss_cold and 11.09 mW at ff_hot, where TIA1's current is raised at 85 C and the supply
+is 1.9 V.
 
 The project's own rows are listed below, from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Smallest Rpz step between adjacent codes, at DC (kOhm) | at least 1 | 3.92 | 4.09 | 3.48 | met |
-| Trim code, high / low range | 1 to 14 | 7 / 6 | 4 / 4 | 12 / 11 | met |
+| Smallest Rpz step between adjacent codes, at DC (kOhm) | at least 1 | 3.98 | 4.23 | 3.56 | met |
+| R2/Rpz, largest deviation from its mean over the 16 codes (%) | 1 | 0.027 | 0.126 | 0.007 | met |
+| Closed bypass switch, in string units | 0.1 | 0.035 | 0.073 | 0.029 | met |
+| Trim code, high / low range | 1 to 14 | 7 / 5 | 3 / 2 | 12 / 10 | met |
 | vbl buffer ring-back after a 5 uA load step (%) | 10 | 0 | 0 | 0 | met |
 | Rail ring-back after a 0.3 mA load step (%) | 10 | 0 | 0 | 0 | met |
 | Start-up bypasses opened | 1 | 1 | 1 | 1 | met |
-| out less the vbl pin, sigma of 30 samples (mV) | 3 | 2.38 | | | met |
-| Model's gain, high range (mV/pC) | 400 to 600 | 538.6 | 576.5 | 422.0 | met |
-| Model's gain, low range (mV/pC) | 240 to 360 | 330.7 | 344.5 | 265.8 | met |
+| out less the vbl pin, sigma of 30 samples (mV) | 3 | 2.76 | | | met |
+| Model's gain, high range (mV/pC) | 400 to 600 | 526.4 | 533.8 | 481.4 | met |
+| Model's gain, low range (mV/pC) | 240 to 360 | 314.1 | 322.6 | 303.0 | met |
 | Icarus against Verilator on the model's peaks (%) | 0.1 | 0 | 0 | 0 | met |
 
 The model rows come from the model bench, which fits the real-number model of `model/` to the
 transistor chain at each corner and runs it under Icarus Verilog and Verilator. Two circuit
-faults are planted: the vbl buffer's compensation at a quarter of its area, caught by the vbl
-ring-back row, and C2 of tia2 from two units instead of three, caught by the model's gain in the
-high range (645 mV/pC at tt). The datasheet, `doc/datasheet.rst`, lists every row with its
-source and run, the main curves and the model's long records: the model's linearity and the
-transistor chain's 0.76 % compression at 400 fC, and the pile-up of a 1 MHz Poisson train (7 to
-17 % of hits lost at a mean rate of 1 MHz, the model at tt).
+faults are planted, and the same run catches both: the vbl buffer's compensation at a quarter of
+its area, caught by the vbl ring-back row (12.0 to 21.0 %), and C2 of tia2 from two units
+instead of four, caught by the model's gain in the high range (679.3 to 710.7 mV/pC). The
+datasheet, `doc/datasheet.rst`, lists every row with its source and run, the main curves and the
+model's long records: the model's linearity and the transistor chain's 0.52 % compression at
+400 fC (`make linearity`), and the pile-up of a 1 MHz Poisson train (`make poisson`, the model
+at tt).
 
-`signoff run signoff/crossings.toml` runs the pulse, noise and psrr benches at the crossings of
-process, supply, temperature and passives, with the same extracted tia1. The high-range gain
-spans 397.4 to 592.7 mV/pC there, and the low range 255.7 to 354.6 mV/pC. The gain at ff,
-1.7 V, 85 C with passives low is 0.7 % under the window, and the jitter reaches 541 ps at the hot
-crossings. Both are open. ENC stays at or under 1.32 fC and the supply ripple at the
-discriminator input under 0.92 mV at every crossing.
+`signoff run signoff/crossings.toml` (report of 2026-12-21 12:47 UTC, SIGNOFF OPEN with the
+jitter row open) runs the pulse, noise and psrr benches at seven crossings of process, supply,
+temperature and passives, with the same extracted tia1. The trim lands between codes 2 and 13.
+The high-range gain spans 464.9 to 542.2 mV/pC there and the low range 291.3 to 324.6 mV/pC,
+inside the specification's windows with 4 % margin. The jitter reads 338.3 to 353.9 ps at the
+cold crossings and 413.1 to 445.1 ps at the four crossings at 85 C, which stay open. ENC stays
+at or under 1.20 fC and the supply ripple at the discriminator input under 1.12 mV at every
+crossing.
 
-`signoff run signoff/tia1.toml` checks the drawn tia1 alone: DRC and LVS clean, 70,000 um2, its
-transimpedance from in to pre at 1 MHz within 20 % of 41 kOhm at the three corners, and a planted
-short of two Rf units caught by LVS.
+`signoff run signoff/tia1.toml` (report of 2026-12-21 13:08 UTC, SIGNOFF PASS) checks the drawn
+tia1 alone: DRC and LVS clean, 74,195 um2, its transimpedance from in to pre at 1 MHz within 20 %
+of 41 kOhm at the three corners, and a planted short of two Rf units caught by LVS.
 
-The jitter at ff_hot is held by the input device's noise against a slope that the shorter
-shaping at the fast passive corner takes down to 1.0 mV/ns. The time walk is large because a
-30 fC hit peaks near 16 mV, so the 10 mV threshold sits far up its leading edge. Both are
-described with the attempts made in the design failure notes.
+The jitter at ff_hot and at the hot crossings is held by noise, not by the rise: at equal gain
+the slope at ff_hot is 7 % above tt's, while the noise referred to the input is 9 % higher and
+the gain 9 % lower, and the input device makes 57 % of the noise power there (failure note 21,
+with its three attempts). The time walk is large because a 30 fC hit peaks near 16 mV, so the
+10 mV threshold sits far up its leading edge.
 
 ## 3. Use
 
-Two commands cover the daily work. `make sim` runs the pulse bench of the whole channel at the
-typical corner. `make test` is what CI runs: it runs the model's self-checking testbench under
-Icarus Verilog and Verilator (`make model`), draws tia1 (`make layout`), extracts it and joins
-its fingers (`make extract`), runs `signoff run` on every configuration in `signoff/`, prints the
-list of open items and runs the tests of the project's own measurement and fitting code.
+Two commands cover the daily work. `make sim` draws tia1, extracts it and runs the pulse bench of
+the whole channel at the typical corner. `make test` is what CI runs: it runs the tests of the
+project's own measurement, fitting and plotting code first (`python3 -m pytest -q tests`), then
+the model's self-checking testbench under Icarus Verilog and Verilator (`make model`), draws
+tia1 (`make layout`), extracts it and joins its fingers (`make extract`), runs `signoff run` on
+every configuration in `signoff/` and prints the list of open items.
 
 After a signoff run, `make params` copies the model's fitted parameters of the three corners to
-`model/params/`, and `make plots` redraws the datasheet's curves and tables from the runs.
-`make linearity` and `make poisson` write the model's long records under `build/records/`; they
-take minutes and stay out of CI.
+`model/params/`, and `make plots` redraws the datasheet's curves, its layout picture and its
+tables from the runs. `make plots` stops with the name of the run it is missing and leaves the
+committed curves as they are. `make linearity` and `make poisson` write the model's long records
+under `build/records/`; they stay out of CI.
 
 ```
 make sim
 make test
 ```
 
+The times below were taken on this machine, 8 cores, on this revision.
+
+| Command | Time |
+|---|---|
+| `make sim` | about 3 minutes |
+| `make test` | about 33 minutes, of which 30 for the three signoff runs |
+| `make layout`, `make extract` | 18 seconds together |
+| `make model` | 38 seconds |
+| `python3 -m pytest -q tests` | 72 seconds |
+| `make params`, `make plots` | 8 seconds together |
+| `make linearity` | 12 minutes, almost all the transistor chain |
+| `make poisson` | POISSON_TIME |
+
 The benches need ngspice 45 and the sky130A kit under `PDK_ROOT`, the model needs Icarus Verilog
 and Verilator, the layout needs Python with the klayout module (`PYTHON_EXE`), Magic and Netgen,
-the fits and tests need Python 3 with numpy and pytest, and the plots need matplotlib.
+the fits and tests need Python 3 with numpy and pytest, and the plots need matplotlib, which
+`.ci/run` does not install because CI draws no plots (`python3 -m pip install matplotlib`).
 `.ci/run` checks the tools and installs what it uses.
 
 ## 4. Sign-off
