@@ -11,7 +11,4 @@ Xtia2  pzo out vref ib_tia2 pz0 pz1 pz2 pz3 vdd vss                          tia
 Xthbuf vth vthb ib_thbuf vdd vss                                             thbuf
 Xdisc  vthb out disc_out ib_disc vdd vss                                     disc
 
-* estimated wire load, shaper output across the channel
-CWOUT  out vss 100f $ estimate
-
 .ends straw_fe

@@ -33,6 +33,9 @@ Xdut   in out disc_out vth vbl low_gain pz0 pz1 pz2 pz3 vdd 0 straw_fe
 * loads: ADC sampling input, four inverter inputs, and the largest load that
 * the vbl pin is specified for
 Cadc   out 0 1p
+
+* estimated wire load of the shaper output across the channel
+Cwire  out 0 100f
 Rvbl   vbl 0 100k
 Cvbl   vbl 0 10p
 Xload1 disc_out 0 0 vdd vdd load1 sky130_fd_sc_hd__inv_1

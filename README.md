@@ -165,3 +165,8 @@ holds each figure to the specification and ends with one verdict line. Only `SIG
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
 which `make test` prints, with the best figure and the reason for each open row and every part
 not built yet.
+
+## 5. License
+
+straw_fe is released under the Apache License, Version 2.0. Its text is in `LICENSE` at the root
+of the repository.
