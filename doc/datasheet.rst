@@ -320,7 +320,7 @@ sections. The transistor chain compresses by 0.52 % at 400 fC in the high
 range.
 
 The Poisson record (`make poisson`) runs the model fitted at tt, at the
-trimmed codes (7 in the high range, 6 in the low range), on a train of
+trimmed codes (7 in the high range, 5 in the low range), on a train of
 10,000 hits with exponential intervals at a mean rate of 1 MHz (seed 1). A
 hit is found when one discriminator rise, matched to one hit only, lands
 within 100 ns of it. Missed hits are split into those whose charge cannot
@@ -343,69 +343,69 @@ of the record.
    * - high
      - 10
      - 100
-     - 1671
+     - 1809
      - 0
      - 0
-     - 16.71
-     - 16.71
+     - 18.09
+     - 18.09
    * - high
      - 10
      - 30 to 300, log-uniform
-     - 1625
+     - 1775
      - 0
      - 0
-     - 16.25
-     - 16.25
+     - 17.75
+     - 17.75
    * - high
      - 20
      - 100
-     - 1415
+     - 1519
      - 0
      - 0
-     - 14.15
-     - 14.15
+     - 15.19
+     - 15.19
    * - high
      - 20
      - 30 to 300, log-uniform
-     - 2593
-     - 1423
+     - 2614
+     - 1349
      - 0
-     - 25.93
-     - 11.70
+     - 26.14
+     - 12.65
    * - low
      - 10
      - 100
-     - 1418
+     - 1502
      - 0
      - 0
-     - 14.18
-     - 14.18
+     - 15.02
+     - 15.02
    * - low
      - 10
      - 30 to 300, log-uniform
-     - 2275
-     - 1050
+     - 2285
+     - 985
      - 0
-     - 22.75
-     - 12.25
+     - 22.85
+     - 13.00
    * - low
      - 20
      - 100
-     - 1118
+     - 1124
      - 0
      - 0
-     - 11.18
-     - 11.18
+     - 11.24
+     - 11.24
    * - low
      - 20
      - 30 to 300, log-uniform
-     - 4128
-     - 3468
+     - 4172
+     - 3501
      - 0
-     - 41.28
-     - 6.60
+     - 41.72
+     - 6.71
 
-At a mean rate of 1 MHz, 7 to 17 % of all hits arrive while the
+At a mean rate of 1 MHz, 7 to 18 % of all hits arrive while the
 discriminator is still high from the hit before, or close enough to it that
 both pulses merge, and are lost to pile-up. The channel's
 return to baseline within 200 ns bounds the amplitude error of the next

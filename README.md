@@ -97,7 +97,7 @@ instead of four, caught by the model's gain in the high range (679.3 to 710.7 mV
 datasheet, `doc/datasheet.rst`, lists every row with its source and run, the main curves and the
 model's long records: the model's linearity and the transistor chain's 0.52 % compression at
 400 fC (`make linearity`), and the pile-up of a 1 MHz Poisson train (`make poisson`, the model
-at tt).
+at tt, 7 to 18 % of hits lost to pile-up).
 
 `signoff run signoff/crossings.toml` (report of 2026-12-21 12:47 UTC, SIGNOFF OPEN with the
 jitter row open) runs the pulse, noise and psrr benches at seven crossings of process, supply,
@@ -149,7 +149,7 @@ The times below were taken on this machine, 8 cores, on this revision.
 | `python3 -m pytest -q tests` | 72 seconds |
 | `make params`, `make plots` | 8 seconds together |
 | `make linearity` | 12 minutes, almost all the transistor chain |
-| `make poisson` | POISSON_TIME |
+| `make poisson` | 5.5 minutes |
 
 The benches need ngspice 45 and the sky130A kit under `PDK_ROOT`, the model needs Icarus Verilog
 and Verilator, the layout needs Python with the klayout module (`PYTHON_EXE`), Magic and Netgen,
