@@ -557,3 +557,40 @@ def test_merge_fails_on_a_device_without_model(tmp_path):
     text = (CASES / "extracted_fake.spice").read_text().replace("sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5", "nfet w=5 l=0.5")
     code, _ = merge_case(tmp_path, text)
     assert code != 0
+
+
+# ------------------------------------------------------------------------------
+# width.ngs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("width", ["40n", "150n", "300n"])
+def test_width_known_pulse(tmp_path, width):
+    code, fig = run_case("width_pulse.sp", tmp_path, params={"width": width})
+    assert code == 0
+    assert fig["width_pulses"] == 1
+    assert fig["width"] == pytest.approx(float(width[:-1]) * 1e-9, abs=0.3e-9)
+
+
+def test_width_zero_without_pulse(tmp_path):
+    code, fig = run_case("width_pulse.sp", tmp_path, params={"start": "1200n"})
+    assert code == 0
+    assert fig["width_pulses"] == 0
+    assert fig["width"] == 0
+
+
+def test_width_fails_on_pulse_high_at_window_start(tmp_path):
+    code, fig = run_case("width_pulse.sp", tmp_path, params={"start": "50n"})
+    assert code != 0
+    assert "width" not in fig
+
+
+def test_width_fails_on_pulse_still_high_at_window_end(tmp_path):
+    code, fig = run_case("width_pulse.sp", tmp_path, params={"start": "900n", "width": "200n"})
+    assert code != 0
+    assert "width" not in fig
+
+
+def test_width_fails_without_window(tmp_path):
+    code, fig = run_case("width_pulse.sp", tmp_path, replace=[("set width_to = 1000n\n", "")])
+    assert code != 0
+    assert "width" not in fig
