@@ -304,6 +304,82 @@ def test_threshold_fails_on_low_vbl(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# headroom.ngs
+# ------------------------------------------------------------------------------
+
+def headroom_case(tmp_path, params=None, replace=None):
+    code, fig, log = run_case("headroom_fake.sp", tmp_path, params=params, replace=replace,
+                              log=True)
+    names = dict(re.findall(r"^(vds_at|margin_at) (\S+)$", log, re.M))
+    return code, fig, names
+
+
+def test_headroom_takes_triode_device_in_vds_only(tmp_path):
+    code, fig, names = headroom_case(tmp_path)
+    assert code == 0
+    assert fig["vds_min"] == pytest.approx(0.05, abs=1e-6)
+    assert names["vds_at"] == "xmt"
+    assert fig["margin_min"] == pytest.approx(0.15 - fig["vdsat_b"], abs=1e-5)
+    assert names["margin_at"] == "xmb"
+
+
+def test_headroom_reads_nfet_as_drain_less_source(tmp_path):
+    code, fig, names = headroom_case(tmp_path, params={"vdt": 1.0})
+    assert code == 0
+    assert fig["vds_min"] == pytest.approx(0.15, abs=1e-6)
+    assert names["vds_at"] == "xmb"
+
+
+def test_headroom_reads_pfet_as_source_less_drain(tmp_path):
+    code, fig, names = headroom_case(tmp_path, params={"vdt": 1.0, "vdp": 1.72})
+    assert code == 0
+    assert fig["vds_min"] == pytest.approx(0.08, abs=1e-6)
+    assert names["vds_at"] == "xmp"
+
+
+def test_headroom_fails_on_missing_device(tmp_path):
+    code, fig, _ = headroom_case(tmp_path, replace=[("( xma xmb )", "( xma xmz )")])
+    assert code != 0
+    assert "vds_min" not in fig
+
+
+def test_headroom_fails_without_device_type(tmp_path):
+    code, fig, _ = headroom_case(tmp_path, replace=[("set hr_saturated = 1\n", "")])
+    assert code != 0
+    assert "vds_min" not in fig
+
+
+# ------------------------------------------------------------------------------
+# supply.ngs
+# ------------------------------------------------------------------------------
+
+def test_supply_adds_known_currents(tmp_path):
+    code, fig = run_case("supply_fake.sp", tmp_path)
+    assert code == 0
+    assert fig["current_n"] == pytest.approx(20e-6, rel=1e-3)
+    assert fig["current_np"] == pytest.approx(50e-6, rel=1e-3)
+    assert fig["current_all"] == pytest.approx(1.05e-3, rel=1e-3)
+
+
+def test_supply_keeps_resistor_sign(tmp_path):
+    code, fig = run_case("supply_fake.sp", tmp_path, params={"vr": -0.5})
+    assert code == 0
+    assert fig["current_all"] == pytest.approx(50e-6 - 0.5e-3, rel=1e-3)
+
+
+def test_supply_fails_on_missing_device(tmp_path):
+    code, fig = run_case("supply_fake.sp", tmp_path, replace=[("( xmp )", "( xmq )")])
+    assert code != 0
+    assert "current_all" not in fig
+
+
+def test_supply_fails_without_sum(tmp_path):
+    code, fig = run_case("supply_fake.sp", tmp_path, replace=[("set su_sum = 0\n", "")])
+    assert code != 0
+    assert "current_n" not in fig
+
+
+# ------------------------------------------------------------------------------
 # overshoot.ngs
 # ------------------------------------------------------------------------------
 
