@@ -74,8 +74,11 @@ echo vds_triode = $&vds_triode
 * ------------------------------------------------------------------------------
 * Supply current by block
 * ------------------------------------------------------------------------------
-* The switch drivers and logic gates draw leakage only and are left out. The
-* rest line is what the lists miss, total less the blocks.
+* Device currents are read with @, which finds devices only in cells that are
+* simulated from their schematics. The drawn tia1 is renumbered by extraction,
+* so its current is vdd_fe's total less the bias cell's share. The switch
+* drivers and logic gates draw leakage only and are left out, and
+* current_rest (uA) is what the lists miss, total less the blocks.
 
 set su_param = id
 
@@ -138,7 +141,7 @@ set su_list = ( xmb xmt1 xmt2 xm13 xm14 xm16 xm18 xm20 )
 source benches/include/supply.ngs
 let disc = $su_sum
 
-* figures
+* figures in mA and mW, with no sense resistor in the supply
 let total = -i(vsup)
 let rest = total - rail - bias - tia2 - thbuf - disc
 let current_tia1 = tia1 * 1000
