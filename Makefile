@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 PARAMS     ?= model/params/tt.params
 MODEL_RUN  := build/model
 
-.PHONY: sim test signoff pending measure-tests layout extract plots model params linearity poisson clean
+.PHONY: sim test signoff pending measure-tests layout extract plots model params linearity poisson integration clean
 
 # pulse bench of the whole channel at the typical corner, on the extracted tia1
 sim: extract
@@ -73,6 +73,12 @@ linearity:
 
 poisson:
 	$(PYTHON) model/records.py poisson --params $(PARAMS)
+
+# the datasheet's integration benches at the three corners, and their tables
+# with the last straw_fe signoff run
+integration: extract
+	signoff sim doc/integration.toml pins tot hitrate --corner tt,ss_cold,ff_hot --out build/integration
+	$(PYTHON) doc/integration.py
 
 clean:
 	rm -rf build

@@ -96,7 +96,10 @@ def fake_run(folder, gains=(500.0, 520.0, 480.0)):
             for charge in integration.CHARGES:
                 tot[f"pulses_{range_name}_{charge}"] = 0 if charge == 30 and range_name == "low" else 1
                 tot[f"tot_{range_name}_{charge}"] = 0 if charge == 30 and range_name == "low" else charge * 0.5 + 40
-        logs = {"pins": pins, "tot": tot, "pulse": {"gain_high": gain}}
+        bias = {"current_tia1": 2.9, "current_rail": 3.1, "current_bias": 0.17, "current_tia2": 0.25,
+                "current_thbuf": 0.04, "current_disc": 0.19, "current_total": 3.75, "power": 6.75}
+        logs = {"pins": pins, "tot": tot, "pulse": {"gain_high": gain}, "bias": bias,
+                "hitrate": {"power_idle": 6.75, "power_hits": 6.74}}
         for bench, figures in logs.items():
             path = folder / "spec" / bench / corner
             path.mkdir(parents=True)
@@ -112,7 +115,7 @@ def fake_run(folder, gains=(500.0, 520.0, 480.0)):
 
 def test_document_from_known_run(tmp_path):
     fake_run(tmp_path)
-    text = integration.document(tmp_path, ROOT / "ip", tmp_path / "tia1.json")
+    text = integration.document(tmp_path, tmp_path, ROOT / "ip", tmp_path / "tia1.json")
     assert "SIGNOFF OPEN" in text
     assert "     - 0.500" in text                      # rms noise of 0.5 mV
     assert "     - 1.73" in text                       # nu0 of a 3 MHz flat band, 3 / sqrt(3)
@@ -122,18 +125,20 @@ def test_document_from_known_run(tmp_path):
     assert "581 (4.0 fC)" in text
     assert "2.40" in text and "12.5" in text
     assert "70,000 (drawn)" in text
+    assert "     - 0.200" in text                      # the rail less TIA1
+    assert "     - 6.74" in text and "     - 6.75" in text
 
 
 def test_document_fails_without_tia1_area(tmp_path):
     fake_run(tmp_path)
     (tmp_path / "tia1.json").write_text(json.dumps({"name": "tia1", "figures": {}}))
     with pytest.raises(integration.DataError):
-        integration.document(tmp_path, ROOT / "ip", tmp_path / "tia1.json")
+        integration.document(tmp_path, tmp_path, ROOT / "ip", tmp_path / "tia1.json")
 
 
 def test_document_uses_each_corner_gain(tmp_path):
     fake_run(tmp_path, gains=(500.0, 250.0, 1000.0))
-    text = integration.document(tmp_path, ROOT / "ip", tmp_path / "tia1.json")
+    text = integration.document(tmp_path, tmp_path, ROOT / "ip", tmp_path / "tia1.json")
     assert "(4.0 fC)" in text and "(8.0 fC)" in text and "(2.0 fC)" in text
 
 
@@ -142,7 +147,7 @@ def test_missing_run_leaves_output(tmp_path):
     (tmp_path / "spec" / "tot" / "ss_cold" / "run.log").unlink()
     out = tmp_path / "integration.rst"
     out.write_text("committed\n")
-    assert integration.main(["--runs", str(tmp_path), "--out", str(out), "--ip", str(ROOT / "ip"),
+    assert integration.main(["--runs", str(tmp_path), "--benches", str(tmp_path), "--out", str(out), "--ip", str(ROOT / "ip"),
                              "--tia1", str(tmp_path / "tia1.json")]) == 1
     assert out.read_text() == "committed\n"
 
@@ -152,7 +157,7 @@ def test_missing_figure_fails(tmp_path):
     log = tmp_path / "spec" / "pins" / "ff_hot" / "run.log"
     log.write_text(log.read_text().replace("code_settle = 4.3\n", ""))
     with pytest.raises(integration.DataError):
-        integration.document(tmp_path, ROOT / "ip", tmp_path / "tia1.json")
+        integration.document(tmp_path, tmp_path, ROOT / "ip", tmp_path / "tia1.json")
 
 
 # ------------------------------------------------------------------------------
