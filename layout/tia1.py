@@ -30,6 +30,7 @@ CASCODE     = Mos(480,   0.15, 96,   1)     # XM2
 LOAD        = Mos(2080,  0.5,  1040, 1)     # XM3
 LOAD_CASC   = Mos(960,   0.35, 192,  1)     # XM4
 SWITCH_N    = Mos(16,    0.15, 4,    1)     # XSL, XS*N
+CLAMP       = Mos(20,    0.15, 4,    1)     # XCLP
 SWITCH_P    = Mos(10,    0.35, 2,    1)     # XSLP
 DRIVER_N    = Mos(1,     0.15, 1,    1)     # XI**N
 DRIVER_P    = Mos(2,     0.15, 1,    1)     # XI**P
@@ -603,6 +604,12 @@ def driver_blocks(layout):
             mos_block(layout, "driver_sw", "p", rows_sw, "vdd_sw", ["vdd_sw"] + inverted, outputs)]
 
 
+def clamp_block(layout):
+    row = mos_row(layout, "clamp_row", "n", CLAMP.finger_w, CLAMP.l, CLAMP.fingers, lvt=True)
+    return mos_block(layout, "clamp", "n", [(row, {"s": "in", "d": "pre", "g": "pre"})], "vss",
+                     ["vss", "in"], ["pre"])
+
+
 def feedback_block(layout, unit):
     chain = [("lowf", RL_UNITS), ("in", RF_UNITS), ("pre", RP_UNITS)]
     chain += [(f"seg{bit}", units) for bit, units in enumerate(SEGMENT_UNITS)] + [("pzo", 0)]
@@ -626,6 +633,7 @@ def build(path):
         mim_block(layout, "mim", mim, [(CFL_UNITS, "lowf", "in"), (CF_UNITS, "pre", "in"),
                                        (CPZ_UNITS, "pre", "pzo"), (CL_UNITS, "pre", "vss")], MIM_COLUMNS),
         feedback_block(layout, unit),
+        clamp_block(layout),
         input_block(layout),
         load_block(layout),
         res_parallel(layout, "load_res", unit, LOAD_RES_ROWS, LOAD_RES_UNITS // LOAD_RES_ROWS, "vdd_fe", "lsrc"),
