@@ -145,7 +145,7 @@ signoff/pending after the attempts recorded in the design failure notes.
   there, TIA1's resistors 17 %, TIA2 12 % and the bias cell 9 % (the split
   of a scratch copy of the noise bench at ff_hot, attempt 3 of failure note
   21). The figures are from the noise bench in the straw_fe and crossings runs
-  of section 8, and the three attempts of this revision, each with its split,
+  of section 9, and the three attempts of this revision, each with its split,
   slope and figure, are in failure note 21.
 - Time walk between 30 fC and 100 fC at 10 mV (stretch, limit 5 ns): 30.4 ns
   at tt, 37.6 ns at ss_cold and 19.8 ns at ff_hot (walk bench). A 30 fC hit
@@ -220,7 +220,7 @@ the same hits and prints the worst peak error. The peaks agree within
 1.48 % at tt, 0.81 % at ss_cold and 1.51 % at ff_hot, both simulators give
 the same peaks, and the model's gains are 526.4, 533.8 and 481.4 mV/pC in the
 high range against the transistors' 526.6, 532.3 and 481.2 mV/pC (straw_fe
-run of section 8). The fitted files of that run are model/params/tt.params,
+run of section 9). The fitted files of that run are model/params/tt.params,
 ss_cold.params and ff_hot.params.
 
 The table below lists the main fitted parameters at each corner, from the
@@ -423,7 +423,91 @@ are clean (signoff/tia1.toml).
 
 .. image:: plots/tia1_layout.png
 
-8. Runs
+8. Integration
+==============
+
+This section gives what a user needs to place the channel on a chip. The
+tables at its end are written by doc/integration.py from the runs that they
+name.
+
+8.1 Supplies and power
+----------------------
+
+The channel runs from one supply of 1.7 to 1.9 V. The rail regulates TIA1's
+own supply, vdd_fe, to 11/12 of vdd, which is 1.652 V at tt (pins bench), and
+takes its reference from a divider of vdd, so that vdd_fe follows vdd
+slowly and TIA1 keeps its headroom at 1.7 V. The supply current of each
+block is listed at the end of the section. Under a regular 1 MHz train of
+100 fC hits the supply power stays within 0.02 mW of its value at rest
+(hitrate bench), because the shaper's swing is small against the bias
+currents.
+
+8.2 Pins
+--------
+
+in sits at the input device's gate voltage, near 0.64 V, and must be
+connected to the straw's anode with no DC path to another voltage. out rests
+within a few mV of vbl. vbl can drive up to 100 kOhm to vss and 10 pF. The
+threshold is set by driving vth to vbl less the threshold. vth sees a
+200 kOhm resistor into 2 pF and the gate of the threshold buffer, so it
+draws no DC current, and a step of vth settles at vthb within the time
+listed below. The threshold buffer follows vth with a systematic offset of a
+few mV that grows towards the ends of its range, listed at the end of the
+section. The digital inputs (low_gain, pz3 to pz0) are CMOS inverter gates
+on vdd, to be driven from vss to vdd by the chip's logic, and switch near
+half the supply. A change of the range or of the code moves out by under
+0.1 mV and needs no settling time of its own, but must not fall within a
+hit.
+
+8.3 Pole-zero trim
+------------------
+
+The code matches Rpz Cpz to the detector's 100 ns ion tail and is set once
+for each chip, with both ranges. On the bench, a charge of about 100 fC with
+the detector's pulse shape is injected in the high range, and out is
+averaged from 150 to 400 ns after its peak, once for each code. A mean below
+the baseline (undershoot) means that Rpz Cpz is short of the tail, so the
+code must rise. The benches decide the four bits from the top on the sign of
+that mean and then keep whichever of the two bracketing codes leaves the
+smaller mean (benches/include/pz_search.ngs). The same search is repeated in
+the low range. At tt one code holds from -20 to 85 C: the search finds code
+7 in the high range and 5 in the low range at -20, 27 and 85 C, with gains of
+521.0, 526.6 and 524.0 mV/pC (``signoff sim signoff/straw_fe.toml pulse
+--corner tt --at temp=-20,85`` beside the straw_fe run). Over process and
+the passives the code moves from 2 to 13 (section 5), so it is trimmed on
+each chip.
+
+8.4 Threshold
+-------------
+
+A threshold of 10 to 20 mV below the baseline is what the specification's
+rows use. The rate of noise hits falls steeply with the threshold, and is
+negligible above about 3 mV at every corner (table below), so the lower
+limit comes from the discriminator's offset, 2.10 mV sigma before trim
+(section 5), and the spread of out less vbl, 2.76 mV sigma, which add to the
+threshold of each channel. A threshold of 10 mV keeps more than three sigma
+of both. The comparator's hysteresis and delay are listed with the rate.
+
+8.5 Pulse width
+---------------
+
+The discriminator's pulse is as long as out stays beyond the threshold, so
+its width grows with the charge. The table at the end of the section gives
+it at a 10 mV threshold.
+
+8.6 Area
+--------
+
+tia1 is drawn, and the other blocks are estimated from their netlists, as
+listed at the end of the section. The rail's pass device and its 400 pF of
+decoupling take the largest share.
+
+8.7 Tables
+----------
+
+.. include:: integration.rst
+
+9. Runs
 =======
 
 Every figure of this datasheet comes from the runs below, on the revision

@@ -233,8 +233,8 @@ def document(runs, benches=BENCHES, ip=Path("ip"), tia1_report=Path("build/signo
              + [f"{pick(data, 'pins', c, 'low_gain_switch'):.2f}, {pick(data, 'pins', c, 'pz0_switch'):.2f}" for c in CORNERS]]
     pins += [[f"{label} (us)"] + [f"{pick(data, 'pins', c, key):.2f}" for c in CORNERS]
              for label, key in (("vthb settled to 0.1 mV after a 10 mV step of vth", "vth_settle"),
-                                ("out settled to 1 mV after low_gain rises", "low_gain_settle"),
-                                ("out settled to 1 mV after the code steps by one", "code_settle"))]
+                                ("out settled to 0.1 mV after low_gain rises", "low_gain_settle"),
+                                ("out settled to 0.1 mV after the code steps by one", "code_settle"))]
     text += list_table("The pins' DC levels and settling times are listed below (pins bench).",
                        ["Figure", "tt", "ss_cold", "ff_hot"], pins, [40, 15, 15, 15])
 
