@@ -460,3 +460,38 @@ fits, which keeps them positive at every code. The model bench then gives
 1.48, 0.81 and 1.51 % at tt, ss_cold and ff_hot (`signoff sim
 signoff/straw_fe.toml model --corner tt,ss_cold,ff_hot`), and the known-answer
 tests of the exponents are in the project's tests.
+
+32. Clamp device of TIA1
+========================
+
+The clamp from pre back to in was first a pfet_01v8_lvt of 10 um in its own
+well. A DC sweep of the device alone at the ff_hot models showed 0.3 uA at
+40 mV, which is 30 % of Rf's current at the peak of a 100 fC hit, and 5 nA at
+1 mV, about 200 kOhm beside Rf's 41 kOhm, because with no body effect its
+threshold falls near 0.3 V at ff and 85 C. The clamp is now a diode-connected
+nfet_01v8_lvt of 20/0.15 um on vss, whose body effect puts its 1 uA point at
+0.5 V at tt, 0.6 V at ss_cold and 0.4 V at ff_hot. It leaks 9.8 pA at in at
+ff_hot and adds 10 fF beside Cf (same device runs, AC at 10 MHz).
+
+33. TIA2's pull-up after a large hit
+====================================
+
+After a 10 pC hit, out is slewed back from the bottom by TIA2's class-A
+pull-up of 48 uA and overshoots (overload bench, ss_cold: 270 mV above rest
+within the microsecond, and a 100 fC probe 1 us later 12.4 % off against the
+row's 10 %). Three tries of a class-AB pull-up by AC coupling were made in
+scratch copies of the bench at tt with 10 pC at code 7, each with XM6's gate
+coupled to `first` through 2 pF.
+
+- Returned to bias_p through 250 kOhm: out peaked at 0.648 V instead of 0.707
+  V, but sat 3.4 mV high when the probe arrived, with `first` 57 mV off its
+  rest 1 us later. While out clips low, `first` stays high for about 300 ns
+  and charges the coupling capacitor, and the loop then holds XM6's current
+  against XM5's, which stretches the time constant to about 1 us.
+- Returned through 50 and 100 kOhm: out was still 1.6 and 2.3 mV high at
+  1.19 us.
+- Returned to bias_d, the unfiltered bias node: out was 2.7 mV high and
+  `first` 70 mV off at 1.19 us, so the memory sits in the coupling capacitor
+  and not in bias_p's filter.
+
+None was kept, and the row overload_probe_10pc stays open at ss_cold.
