@@ -10,7 +10,7 @@ Rsup   vdd_s vdd 0.5
 .include benches/include/channel.sp
 
 .control
-save v(vbl) v(out) v(disc_out) v(vdd) v(vdd_s) v(xdut.vdd_fe) v(xdut.vref) v(xdut.pre)
+save v(vbl) v(out) v(disc_out) v(vdd) v(vdd_s)
 set thr = 0.01
 source benches/include/threshold.ngs
 
