@@ -455,9 +455,9 @@ listed below. The threshold buffer follows vth with a systematic offset of a
 few mV that grows towards the ends of its range, listed at the end of the
 section. The digital inputs (low_gain, pz3 to pz0) are CMOS inverter gates
 on vdd, to be driven from vss to vdd by the chip's logic, and switch near
-half the supply. A change of the range or of the code moves out by under
-0.1 mV and needs no settling time of its own, but must not fall within a
-hit.
+half the supply. After a change of the range or of the code, out settles to
+0.1 mV within the time listed below, so a change must not fall within a hit
+or the microsecond ahead of one.
 
 8.3 Pole-zero trim
 ------------------
