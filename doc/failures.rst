@@ -495,3 +495,33 @@ coupled to `first` through 2 pF.
   and not in bias_p's filter.
 
 None was kept, and the row overload_probe_10pc stays open at ss_cold.
+
+34. Supply step and the rail's reference filter
+===============================================
+
+The plan slowed the rail's reference to about 10 kHz so that a supply step
+would reach vdd_fe as a slow ramp. The supply-step bench (100 mV steps with
+100 ns edges, 10 mV threshold, no hit) fires one pulse in each range at
+ff_hot on the step from 1.8 back to 1.9 V, where out falls 12.3 mV within the
+edge. Three attempts were made on scratch copies of the bench at ff_hot and
+ss_cold, high range.
+
+- The reference filter as planned, the divider's tap through 1.55 MOhm of
+  res_high_po into 10 pF, bypassed by a pfet on the bias cell's hold_b during
+  start-up: the excursion at ff_hot went from 12.29 to 12.06 mV and the pulse
+  stayed, and start-up rose to 23.4 us at tt and 46.0 us at ff_hot against
+  20 us, because the bias cell's detector releases hold_b at 9.56 us at
+  ff_hot, before the supply ramp ends, and the reference was left 156 mV
+  short with a 16 us constant.
+- The reference held by 1 uF: 12.06 mV at ff_hot, still one pulse. With the
+  rail on a clean 1.9 V source the excursion fell to 4.2 mV without a pulse,
+  so the edge comes through the pass device and not the reference. With 0.15
+  V across it, the pass device has 11.4 mS of gds against 53 mS of gm, vdd_fe
+  jumps by about 65 mV within the edge, and TIA1 turns that into 3.9 mV at
+  pre, which Cpz/C2 multiplies at out.
+- The rail resized: XCD doubled gave 11.5 mV, XMP doubled 12.2 mV and XMP at
+  L = 2 had 12.4 mS of gds. The pulse stayed in every case.
+
+None was kept. The row supply_step_pulses stays open at ff_hot, and the
+remedy lies in TIA1's rejection of vdd_fe at a few MHz or in the 6.6 mV of
+margin that out keeps above vthb at rest at ff_hot with a 10 mV threshold.
