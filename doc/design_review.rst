@@ -396,10 +396,52 @@ tia1 first, and ``make plots`` draws into a staging folder and stops with the
 name of the missing run, leaving the committed curves as they are (tests in
 tests/test_datasheet.py).
 
-8. Runs
+8. Supply steps, large hits and bias headroom
+=============================================
+
+The other findings of the review of revision 3, D3 to D5 with the fixes T3
+and T5, were taken next. Each has a bench and project rows at the three CI
+corners now, and the table below gives what those runs show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Now
+   * - D3
+     - high
+     - Supply step at ss_cold, vdd 1.7 to 1.9 V in 100 ns: out moved -15.6 / +22.6 mV and the discriminator fired for 103 ns at 10 mV with no hit
+     - Supply-step bench, 100 mV steps with 100 ns edges inside 1.7 to 1.9 V, rows supply_step_pulses and supply_step_settle
+     - Open. Settling is met (at most 1.07 mV 5 us after each step), but one pulse fires in each range at ff_hot on the step back to 1.9 V. The edge reaches out through the rail's pass device and TIA1, not through the rail's reference (failure note 34). Supply-step bench in ``signoff run signoff/straw_fe.toml``
+   * - T3
+     - high
+     - A rail reference that does not follow vdd would cost TIA1 0.2 to 0.3 V of headroom
+     - Planned: the 11/12 divider kept with its filter slowed to about 10 kHz and bypassed at start-up
+     - Not taken. Tried in a scratch copy, it left the pulse at ff_hot (12.06 against 12.29 mV) and took start-up to 46 us at ff_hot, because the start-up detector opens before the supply ramp ends (failure note 34)
+   * - D4
+     - high
+     - Large hits at tt: 10 pC lifted pre above vdd_fe, kept disc_out high 722 ns, and the next 100 fC hit read 738 mV/pC; TIA2's pull-up is class A at 48 uA
+     - Overload bench, 1, 3 and 10 pC hits each followed by 100 fC 1 us later, rows overload_pulses, overload_probe_3pc and overload_probe_10pc; clamp of T5; TIA2's output stage
+     - One pulse per hit at every corner and the 3 pC probe within 5 %. The 10 pC probe is open at ss_cold (12.4 %), because TIA2's class-A pull-up slews out back from the bottom; the class-AB stage is not built yet (failure note 33). Overload bench in ``signoff run signoff/straw_fe.toml``
+   * - T5
+     - high
+     - A clamp from pre to a supply would hold in off its operating point and kick out on release
+     - Clamp from pre back to in across Rf and Cf, a diode-connected nfet_01v8_lvt of 20/0.15 um, drawn beside the input device
+     - Its 1 uA point is 0.5 V at tt, 0.6 V at ss_cold and 0.4 V at ff_hot; it leaks 9.8 pA at in at ff_hot and adds 10 fF beside Cf (runs of the device alone, failure note 32); tia1 keeps DRC, LVS and its row (``signoff run signoff/tia1.toml``)
+   * - D5
+     - medium
+     - At ss_cold the reference's XMRB had 56 mV of Vds, so TIA1's current followed vdd_fe's headroom
+     - The Vgs/R loop was refolded at vdd in the bias cell's rework of TIA1's current; the bias bench prints the smallest Vds of the reference's devices and sinks, held by the row bias_headroom at 0.1 V
+     - Met at the CI corners, where XMRB has 0.178 V at ss_cold. At three crossings with passives low at 1.7 V, TIA2's sink cascode XMC2 is at 64 to 80 mV and stays open in the crossings configuration. Bias bench in both configurations
+
+9. Runs
 =======
 
-The column "Now" of sections 2 to 7 quotes these runs of this revision, with tia1 extracted
+The column "Now" of sections 2 to 8 quotes these runs of this revision, with tia1 extracted
 from its layout and the other blocks from their schematics:
 
 - ``signoff run signoff/straw_fe.toml`` (CI corners tt, ss_cold and ff_hot, 30 mismatch samples

@@ -525,3 +525,15 @@ ss_cold, high range.
 None was kept. The row supply_step_pulses stays open at ff_hot, and the
 remedy lies in TIA1's rejection of vdd_fe at a few MHz or in the 6.6 mV of
 margin that out keeps above vthb at rest at ff_hot with a 10 mV threshold.
+
+35. Spread of out less vbl after the clamp
+==========================================
+
+The row baseline_spread read 2.76 mV sigma over 30 fixed-seed samples at tt
+before the clamp of note 32 was added to tia1, and 3.52 mV after it, against
+3 mV (offset bench, `signoff run signoff/straw_fe.toml`). In the same runs
+the discriminator's offset, which the clamp cannot reach, moved from 2.10 to
+1.91 mV sigma, so the samples were drawn afresh once tia1 gained a device.
+The spread therefore lies near the row's limit, and the earlier 2.76 mV held
+it by the draw. The row is open, and the split of the spread among the vbl
+buffer, the replica and TIA2 is the next measurement.
