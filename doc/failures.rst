@@ -537,3 +537,32 @@ the discriminator's offset, which the clamp cannot reach, moved from 2.10 to
 The spread therefore lies near the row's limit, and the earlier 2.76 mV held
 it by the draw. The row is open, and the split of the spread among the vbl
 buffer, the replica and TIA2 is the next measurement.
+
+36. Class-AB boost in TIA2
+==========================
+
+A scratch copy of the overload bench at ss_cold (high range, code 3, one 10
+pC hit, TIA2's internals printed) showed that the recovery is limited by the
+pull-up's slew: from 600 to 1000 ns `first` sits at 0 V, XM5 is off, XM6
+gives its fixed 33 to 35 uA and out climbs at about 1.6 V/us into about 21
+pF, while pzo sits 165 mV below its rest. Three class-AB stages driven from
+`first` through a floating pair with replica-set rest current were tried
+on a branch, each with the overload, pulse, step and noise benches at the
+three corners.
+
+- XM6 itself made class AB (lvt): the 10 pC probe was met (5.7 to 8.4 %),
+  but the output stage's gm rose about 2.5 times at rest, TIA2's loop moved
+  between 1 and 10 MHz, and the trim ended at code 15 at ff_hot against the
+  row's 14.
+- XM6 kept class A with a small boost device XM11 beside it: every overload
+  row met (10 pC probe at most 8.86 %), power 6.887 mW at tt, codes within
+  one step of before, but jitter rose to 399.9, 358.1 and 455.5 ps at tt,
+  ss_cold and ff_hot (+14 to +17 ps). A per-device .noise run at tt put the
+  rise on XM11's rest gm, which passes the noise of the replica's sinks and
+  the unfiltered bias_n to out.
+- The boost's sink on a filtered copy of bias_n and XM11 idling 16 times
+  lower: jitter +4.5, +5.6 and +10.3 ps (noise bench on a scratch copy).
+
+None was kept, because the jitter at tt would leave its 390 ps target. A
+boost that idles at zero and turns on only once `first` falls by a few
+hundred mV is the next try.
