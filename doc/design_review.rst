@@ -426,7 +426,7 @@ corners now, and the table below gives what those runs show.
      - high
      - Large hits at tt: 10 pC lifted pre above vdd_fe, kept disc_out high 722 ns, and the next 100 fC hit read 738 mV/pC; TIA2's pull-up is class A at 48 uA
      - Overload bench, 1, 3 and 10 pC hits each followed by 100 fC 1 us later, rows overload_pulses, overload_probe_3pc and overload_probe_10pc; clamp of T5; TIA2's output stage
-     - One pulse per hit at every corner and the 3 pC probe within 5 %. The 10 pC probe is open at ss_cold (12.4 %), because TIA2's class-A pull-up slews out back from the bottom; the class-AB stage is not built yet (failure note 33). Overload bench in ``signoff run signoff/straw_fe.toml``
+     - One pulse per hit at every corner and the 3 pC probe within 5 %. The 10 pC probe is open at ss_cold (12.39 %), because TIA2's class-A pull-up slews out back from the bottom. AC-coupled pull-ups left a memory (failure note 33), and class-AB boosts met the row but raised the jitter by 4.5 to 17 ps (failure note 36), so none was kept. Overload bench in ``signoff run signoff/straw_fe.toml``
    * - T5
      - high
      - A clamp from pre to a supply would hold in off its operating point and kick out on release

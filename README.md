@@ -47,25 +47,25 @@ marked open is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Peak gain, high range (mV/pC) | 400 to 600 | 526.6 | 532.3 | 481.2 | met |
-| Peak gain, low range (mV/pC) | 240 to 360 | 318.9 | 320.0 | 298.5 | met |
-| Baseline 200 ns after the peak, high (mV) | 2 | 0.53 | 1.13 | 0.26 | met |
-| Baseline 200 ns after the peak, low (mV) | 2 | 0.19 | 0.28 | 0.07 | met |
+| Peak gain, high range (mV/pC) | 400 to 600 | 524.7 | 530.5 | 479.6 | met |
+| Peak gain, low range (mV/pC) | 240 to 360 | 318.2 | 319.4 | 297.9 | met |
+| Baseline 200 ns after the peak, high (mV) | 2 | 0.52 | 1.18 | 0.29 | met |
+| Baseline 200 ns after the peak, low (mV) | 2 | 0.19 | 0.29 | 0.07 | met |
 | Discriminator pulses per 100 fC hit | 1 | 1 | 1 | 1 | met |
 | 1 MHz train, hits in error | 0 | 0 | | | met |
 | Supply ripple at the discriminator input (mV) | 2.5 | 0.44 | 0.37 | 0.70 | met |
 | False triggers under supply ripple | 0 | 0 | 0 | 0 | met |
 | ENC, high range, .noise estimate (fC) | 2 | 0.95 | 0.74 | 1.13 | met |
-| Jitter, 100 fC at 20 mV, .noise estimate (ps) | 400 | 385.5 | 342.5 | 437.8 | open |
-| Jitter in the low range, printed only (ps) | | 533.8 | 504.8 | 556.2 | |
-| Discriminator offset, sigma of 30 samples (mV) | 4 | 2.10 | | | met |
+| Jitter, 100 fC at 20 mV, .noise estimate (ps) | 400 | 386.1 | 343.1 | 438.6 | open |
+| Jitter in the low range, printed only (ps) | | 534.0 | 504.9 | 556.8 | |
+| Discriminator offset, sigma of 30 samples (mV) | 4 | 1.91 | | | met |
 | Supply power at rest (mW) | 7 | 6.83 | | | met |
-| TIA1 step overshoot, both ranges (%) | 10 | 0.15 | 0.11 | 0.19 | met |
-| TIA2 overshoot on its own loop (%) | 10 | 1.42 | 1.44 | 1.58 | met |
+| TIA1 step overshoot, both ranges (%) | 10 | 0.15 | 0.11 | 0.18 | met |
+| TIA2 overshoot on its own loop (%) | 10 | 1.43 | 1.45 | 1.59 | met |
 | Threshold buffer step overshoot (%) | 10 | 0.002 | 0.006 | 0.006 | met |
-| Start-up settling to 2 mV (us) | 20 | 12.9 | 13.7 | 12.9 | met |
-| Model against transistors, 100 fC peak (%) | 5 | 1.48 | 0.81 | 1.51 | met |
-| Time walk, 30 to 100 fC, stretch (ns) | 5 | 30.4 | 37.6 | 19.8 | missed, stretch, open |
+| Start-up settling to 2 mV (us) | 20 | 11.8 | 13.5 | 12.9 | met |
+| Model against transistors, 100 fC peak (%) | 5 | 1.50 | 0.77 | 1.53 | met |
+| Time walk, 30 to 100 fC, stretch (ns) | 5 | 30.4 | 37.9 | 20.0 | missed, stretch, open |
 | Two hits 1 us apart resolved, stretch | 1 | 1 | 1 | 1 | met |
 
 The specification states the supply power at the typical corner. The same power bench at the
@@ -84,9 +84,15 @@ The project's own rows are listed below, from the same run.
 | vbl buffer ring-back after a 5 uA load step (%) | 10 | 0 | 0 | 0 | met |
 | Rail ring-back after a 0.3 mA load step (%) | 10 | 0 | 0 | 0 | met |
 | Start-up bypasses opened | 1 | 1 | 1 | 1 | met |
-| out less the vbl pin, sigma of 30 samples (mV) | 3 | 2.76 | | | met |
-| Model's gain, high range (mV/pC) | 400 to 600 | 526.4 | 533.8 | 481.4 | met |
-| Model's gain, low range (mV/pC) | 240 to 360 | 314.1 | 322.6 | 303.0 | met |
+| Smallest Vds in the bias cell's reference and sinks (V) | at least 0.1 | 0.147 | 0.132 | 0.166 | met |
+| Discriminator pulses after 100 mV supply steps, 10 mV threshold | 0 | 0 | 0 | 1 | open |
+| out off its baseline 5 us after each supply step (mV) | 2 | 0.80 | 1.07 | 0.46 | met |
+| Hits of 1, 3 and 10 pC and their 100 fC probes without one pulse each | 0 | 0 | 0 | 0 | met |
+| 100 fC probe 1 us after 3 pC, against a lone hit (%) | 5 | 0.97 | 4.21 | 2.07 | met |
+| 100 fC probe 1 us after 10 pC, against a lone hit (%) | 10 | 5.18 | 12.39 | 8.13 | open |
+| out less the vbl pin, sigma of 30 samples (mV) | 3 | 3.52 | | | open |
+| Model's gain, high range (mV/pC) | 400 to 600 | 524.6 | 532.1 | 479.9 | met |
+| Model's gain, low range (mV/pC) | 240 to 360 | 313.4 | 321.9 | 302.4 | met |
 | Icarus against Verilator on the model's peaks (%) | 0.1 | 0 | 0 | 0 | met |
 
 The model rows come from the model bench, which fits the real-number model of `model/` to the
