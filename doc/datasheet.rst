@@ -14,7 +14,8 @@ It takes the anode current of one straw on a 50 pF detector and shapes it to
 a short unipolar pulse of 500 mV/pC (high range) or 300 mV/pC (low range),
 with the 100 ns ion tail cancelled by a trimmed pole-zero network, so that
 the output is back within 2 mV of its baseline 200 ns after the peak and one
-channel keeps up with 1 MHz of hits. A continuous-time discriminator fires
+channel keeps up with 1 MHz of hits of up to 3 pC (overload bench, section
+5). A continuous-time discriminator fires
 while the output lies below a buffered threshold, for the chip's TDC, and the
 shaped pulse is an output for the chip's ADC.
 
@@ -136,10 +137,10 @@ model of section 6 with the parameters fitted at that corner.
 The rows below are missed at one or more corners and stay open in
 signoff/pending after the attempts recorded in the design failure notes.
 
-- Discriminator jitter, 100 fC at 20 mV, high range (limit 400 ps): 385.5 ps
-  at tt, 342.5 ps at ss_cold and 437.8 ps at ff_hot, and 338.3 to 445.1 ps at
-  the crossings, open at ff_hot and at the four crossings at 85 C (413.1 to
-  445.1 ps). At ff_hot the noise referred to the input is 9 % above tt's and
+- Discriminator jitter, 100 fC at 20 mV, high range (limit 400 ps): 386.1 ps
+  at tt, 343.1 ps at ss_cold and 438.6 ps at ff_hot, and 338.8 to 446.1 ps at
+  the crossings, open at ff_hot and at the four crossings at 85 C (413.7 to
+  446.1 ps). At ff_hot the noise referred to the input is 9 % above tt's and
   the gain 9 % lower, while the slope per unit of gain is 7 % above tt's. The
   input device makes 57 % of the noise power at the comparator's first stage
   there, TIA1's resistors 17 %, TIA2 12 % and the bias cell 9 % (the split
@@ -147,8 +148,21 @@ signoff/pending after the attempts recorded in the design failure notes.
   21). The figures are from the noise bench in the straw_fe and crossings runs
   of section 9, and the three attempts of this revision, each with its split,
   slope and figure, are in failure note 21.
+- 100 fC probe 1 us after a 10 pC hit (project row, 10 %): 12.39 % at
+  ss_cold, with 5.18 % at tt and 8.13 % at ff_hot (overload bench). TIA2's
+  class-A pull-up slews out back from the bottom; the tries of a class-AB
+  pull-up are in failure notes 33 and 36.
+- Discriminator pulses after 100 mV supply steps at a 10 mV threshold
+  (project row, none): one pulse in each range at ff_hot on the step back to
+  1.9 V (supply-step bench). The edge passes the rail's pass device and TIA1
+  (failure note 34).
+- Spread of out less vbl over 30 mismatch samples (project row, 3 mV):
+  3.52 mV at tt (offset bench, failure note 35).
+- Smallest Vds in the bias cell at the crossings (project row, 0.1 V): 64 to
+  80 mV in TIA2's sink cascode at three crossings at 1.7 V with passives low
+  (bias bench in the crossings run).
 - Time walk between 30 fC and 100 fC at 10 mV (stretch, limit 5 ns): 30.4 ns
-  at tt, 37.6 ns at ss_cold and 19.8 ns at ff_hot (walk bench). A 30 fC hit
+  at tt, 37.9 ns at ss_cold and 20.0 ns at ff_hot (walk bench). A 30 fC hit
   peaks near 16 mV, so the threshold sits far up its leading edge.
 
 5.2 Curves
@@ -217,9 +231,9 @@ and b1 and b2 follow a power of R2 between the two fits (failure note 31).
 R2 at each code is the rpz bench's DC sweep scaled to the fitted R2. The
 bench writes the parameter file, runs the model under both simulators with
 the same hits and prints the worst peak error. The peaks agree within
-1.48 % at tt, 0.81 % at ss_cold and 1.51 % at ff_hot, both simulators give
-the same peaks, and the model's gains are 526.4, 533.8 and 481.4 mV/pC in the
-high range against the transistors' 526.6, 532.3 and 481.2 mV/pC (straw_fe
+1.50 % at tt, 0.77 % at ss_cold and 1.53 % at ff_hot, both simulators give
+the same peaks, and the model's gains are 524.6, 532.1 and 479.9 mV/pC in the
+high range against the transistors' 524.7, 530.5 and 479.6 mV/pC (straw_fe
 run of section 9). The fitted files of that run are model/params/tt.params,
 ss_cold.params and ff_hot.params.
 
@@ -243,9 +257,9 @@ same files.
      - 45.66 / 25.82
      - 36.55 / 20.65
    * - a1, high / low range (ns)
-     - 47.5 / 39.1
-     - 53.9 / 45.8
-     - 45.1 / 34.9
+     - 47.8 / 39.3
+     - 54.3 / 46.1
+     - 45.4 / 35.1
    * - Rpz, code 0 / 15 (kOhm)
      - 58.3 / 119.6
      - 65.0 / 132.3
@@ -255,45 +269,47 @@ same files.
      - 97.8 / 198.8
      - 77.7 / 159.6
    * - Cpz (pF)
-     - 1.343
-     - 1.536
-     - 1.147
+     - 1.344
+     - 1.537
+     - 1.148
    * - r2_ref, R2 at the trimmed high-range code (kOhm)
      - 130.5
      - 117.5
      - 143.4
    * - t2, b1 (ns)
      - 43.9, 25.5
-     - 41.9, 35.1
+     - 41.8, 35.3
      - 2.1, 57.7
    * - b1_exponent, b2_exponent
-     - 1.27, -2.46
-     - 1.41, -3.55
+     - 1.27, -2.44
+     - 1.41, -3.47
      - 1.24, 0.47
    * - Comparator offset, hysteresis (mV)
      - -0.85, 2.39
-     - -0.25, 2.34
+     - -0.24, 2.33
      - -2.79, 2.70
    * - Comparator delay (ns)
      - 12.5
      - 14.3
-     - 10.6
+     - 10.7
 
 TIA2's fitted transfer is a cubic, and where it puts its one real pole
 depends on the corner: at tt and ss_cold that pole, t2, lies near R2 C2
 (42 to 44 ns) with a complex pair in b1 and b2, while at ff_hot the pair
 takes R2 C2 and the real pole lies at 2.1 ns. The product of the sections is
-what the model needs; its first moment t2 + b1 reads 69.4, 77.1 and 59.8 ns
-at tt, ss_cold and ff_hot.
+what the model needs, and its first moment t2 + b1 reads 69.4, 77.1 and
+59.8 ns at tt, ss_cold and ff_hot.
 
 6.1 Model records
 -----------------
 
-The records below are too long for CI and are make targets. The linearity
-record (`make linearity`) runs the model fitted at tt from 10 to 400 fC in
-each range at the trimmed codes (7 in the high range, 5 in the low range),
-and the transistor chain at tt at its own trimmed codes, the same
-(`signoff sim model/records.toml linearity --corner tt`).
+The records below are too long for CI and are make targets. They were made
+on the parameters fitted at tt before the clamp of section 7 was added,
+which moved the gain at tt by 0.3 %. The linearity record (`make
+linearity`) runs the model fitted at tt from 10 to 400 fC in each range at
+the trimmed codes (7 in the high range, 5 in the low range), and the
+transistor chain at tt at its own trimmed codes, the same (`signoff sim
+model/records.toml linearity --corner tt`).
 
 .. list-table::
    :header-rows: 1
@@ -418,8 +434,10 @@ hit, which the train row of section 5 holds on transistors for a regular
 tia1 is drawn by layout/tia1.py with klayout.db and the kit's layers. The
 input device is split into interdigitated fingers with dummies, Rf and Rpz
 are identical res_high_po units in one array with dummies at the ends, and
-the MIM units of Cf, Cpz and the compensation sit in one array. DRC and LVS
-are clean (signoff/tia1.toml).
+the MIM units of Cf, Cpz and the compensation sit in one array. The clamp
+from pre back to in, a diode-connected nfet_01v8_lvt of 20/0.15 um, sits
+beside the input device. The core is 75,359 um2, and DRC and LVS are clean
+(signoff/tia1.toml).
 
 .. image:: plots/tia1_layout.png
 
@@ -451,9 +469,10 @@ within a few mV of vbl. vbl can drive up to 100 kOhm to vss and 10 pF. The
 threshold is set by driving vth to vbl less the threshold. vth sees a
 200 kOhm resistor into 2 pF and the gate of the threshold buffer, so it
 draws no DC current, and a step of vth settles at vthb within the time
-listed below. The threshold buffer follows vth with a systematic offset of a
-few mV that grows towards the ends of its range, listed at the end of the
-section. The digital inputs (low_gain, pz3 to pz0) are CMOS inverter gates
+listed below. The threshold buffer follows vth with a systematic offset that
+stays within 9 mV from 0.5 to 1.1 V at every corner and is near 1 to 3 mV
+at vbl. Below 0.5 V it grows fast at ff_hot (25 mV at 0.4 V), so vth is
+kept at 0.5 V or more, which allows thresholds of about 100 mV below vbl. The digital inputs (low_gain, pz3 to pz0) are CMOS inverter gates
 on vdd, to be driven from vss to vdd by the chip's logic, and switch near
 half the supply. After a change of the range or of the code, out settles to
 0.1 mV within the time listed below, so a change must not fall within a hit
@@ -472,7 +491,7 @@ that mean and then keep whichever of the two bracketing codes leaves the
 smaller mean (benches/include/pz_search.ngs). The same search is repeated in
 the low range. At tt one code holds from -20 to 85 C: the search finds code
 7 in the high range and 5 in the low range at -20, 27 and 85 C, with gains of
-521.0, 526.6 and 524.0 mV/pC (``signoff sim signoff/straw_fe.toml pulse
+519.2, 524.7 and 522.2 mV/pC (``signoff sim signoff/straw_fe.toml pulse
 --corner tt --at temp=-20,85`` beside the straw_fe run). Over process and
 the passives the code moves from 2 to 13 (section 5), so it is trimmed on
 each chip.
@@ -481,12 +500,15 @@ each chip.
 -------------
 
 A threshold of 10 to 20 mV below the baseline is what the specification's
-rows use. The rate of noise hits falls steeply with the threshold, and is
-negligible above about 3 mV at every corner (table below), so the lower
-limit comes from the discriminator's offset, 2.10 mV sigma before trim
-(section 5), and the spread of out less vbl, 2.76 mV sigma, which add to the
-threshold of each channel. A threshold of 10 mV keeps more than three sigma
-of both. The comparator's hysteresis and delay are listed with the rate.
+rows use. The rate of noise hits falls steeply with the threshold: it is
+under 10 Hz at 3 mV and negligible at 4 mV at every corner (table below).
+The estimate takes the noise of out up to 1 GHz, past the comparator's own
+bandwidth, so it is an upper bound. The lower limit of the threshold
+therefore comes from the discriminator's offset, 1.91 mV sigma before trim,
+and the spread of out less vbl, 3.52 mV sigma (section 5), which add to the
+threshold of each channel. Together they make 4.0 mV sigma, so a threshold
+of 10 mV holds 2.5 sigma of them and 20 mV holds 5. The comparator's hysteresis and delay are
+listed with the rate.
 
 8.5 Pulse width
 ---------------
@@ -514,15 +536,20 @@ Every figure of this datasheet comes from the runs below, on the revision
 that carries this document, with tia1 extracted from its layout and every
 other block from its schematic.
 
-- ``signoff run signoff/straw_fe.toml``, report of 2026-12-21 13:07 UTC,
-  SIGNOFF OPEN (jitter open): sections 5, 5.1, 5.2 and 6.
-- ``signoff run signoff/crossings.toml``, report of 2026-12-21 12:47 UTC,
-  SIGNOFF OPEN (jitter open): section 5.
-- ``signoff run signoff/tia1.toml``, report of 2026-12-21 13:08 UTC,
-  SIGNOFF PASS: sections 5 and 7.
-- ``make linearity`` and ``make poisson`` on model/params/tt.params of the
-  straw_fe run above, and ``signoff sim model/records.toml linearity --corner
-  tt``, the same day: section 6.1.
+- ``signoff run signoff/straw_fe.toml``, report of 2026-12-21 16:02 UTC, SIGNOFF
+  OPEN (jitter, overload_probe_10pc, supply_step_pulses and baseline_spread
+  open): sections 5, 5.1, 5.2, 6 and 8.
+- ``signoff run signoff/crossings.toml``, report of 2026-12-21 15:32 UTC, SIGNOFF
+  OPEN (jitter and bias_headroom open): section 5.
+- ``signoff run signoff/tia1.toml``, report of 2026-12-21 16:03 UTC, SIGNOFF PASS:
+  sections 5, 7 and 8.
+- ``make integration`` (``signoff sim doc/integration.toml pins tot hitrate
+  --corner tt,ss_cold,ff_hot``) with the straw_fe run above: section 8.
+- ``signoff sim signoff/straw_fe.toml pulse --corner tt --at temp=-20,85``:
+  section 8.3.
+- ``make linearity`` and ``make poisson`` on model/params/tt.params fitted
+  before the clamp was added, and ``signoff sim model/records.toml linearity
+  --corner tt`` on the channel of that day without the clamp: section 6.1.
 
 The plots are drawn by doc/plots.py and the tables of section 5 by
 doc/tables.py (``make plots``) from those runs.

@@ -343,7 +343,7 @@ ff_hot. Its findings are listed below.
      - low
      - The C2 fault leaves the model's gain window at tt (645 mV/pC) but not at ff_hot (497 mV/pC), which its patch did not say
      - Patch text corrected
-     - On revision 3 C2 is four units and the fault leaves two: ``signoff run signoff/straw_fe.toml`` catches it with 710.7, 706.5 and 679.3 mV/pC at tt, ss_cold and ff_hot (faults 2 of 2 caught), and the patch's text says so
+     - On revision 3 C2 is four units and the fault leaves two: ``signoff run signoff/straw_fe.toml`` catches it with 708.0, 704.1 and 676.9 mV/pC at tt, ss_cold and ff_hot (faults 3 of 3 caught), and the patch's text says so
 
 7. Revision 3 of the plan
 =========================
@@ -367,12 +367,12 @@ large hits and the bias cell's headroom) are not built yet.
      - high
      - High-range gain at ff, 1.7 V, 85 C with passives low: 397.4 mV/pC, because the trim sets Rpz to td/Cpz and the peak followed the absolute R2
      - R2 built of three copies of the Rpz string (A in series with B and C in parallel), so that it follows the code; Cpz of 12 units and C2 scaled with it to centre the codes (failure notes 20 and 30)
-     - Cured. The high range reads 481.2 to 532.3 mV/pC at the CI corners and 464.9 to 542.2 at the crossings, the low range 291.3 to 324.6, inside the window with 4 % margin. Pulse bench, ``signoff run signoff/straw_fe.toml`` and ``signoff run signoff/crossings.toml``
+     - Cured. The high range reads 479.6 to 530.5 mV/pC at the CI corners and 463.4 to 540.3 at the crossings, the low range 290.7 to 324.0, inside the window with 4 % margin. Pulse bench, ``signoff run signoff/straw_fe.toml`` and ``signoff run signoff/crossings.toml``
    * - D2
      - high
      - Jitter 401 ps at tt and 507 ps at ff_hot, with a pending reason that its own split contradicted
      - Input device of 3840/0.35 um, TIA1's current raised at 85 C, TIA2's degeneration halved and Cc of 3 units; the split redone at tt and ff_hot before and after each lever (failure note 21)
-     - Met at tt (385.5 ps) and ss_cold (342.5 ps); open at ff_hot (437.8 ps) and the hot crossings (413 to 445 ps). The slope per unit of gain at ff_hot is now 7 % above tt's, and the reason in signoff/pending gives the split. Noise bench at the CI corners and crossings
+     - Met at tt (386.1 ps) and ss_cold (343.1 ps); open at ff_hot (438.6 ps) and the hot crossings (413.7 to 446.1 ps). The slope per unit of gain at ff_hot is now 7 % above tt's, and the reason in signoff/pending gives the split. Noise bench at the CI corners and crossings
    * - T1
      - high
      - With Rf, R2 and Rpz all on the code the gain goes as 1/C, a spread of about 1.50 over the crossings

@@ -273,9 +273,9 @@ three codes against the schematic, so the centring was done on the extracted
 core. With 11 units of Cpz and the faster TIA2 loop of note 30 the trim ended
 at code 15 at ff_hot and at the crossings with passives low. Cpz is now 12
 units and C2 was scaled with it, so that R2 C2 and the gain stay put while the
-code moves down. The high range reads 481.2 to 532.3 mV/pC over the CI
-corners and 464.9 to 542.2 over the crossings, inside the window with 4 %
-margin (416 to 576), and the low range 291.3 to 324.6 (`signoff run
+code moves down. The high range reads 479.6 to 530.5 mV/pC over the CI
+corners and 463.4 to 540.3 over the crossings, inside the window with 4 %
+margin (416 to 576), and the low range 290.7 to 324.0 (`signoff run
 signoff/straw_fe.toml` and `signoff run signoff/crossings.toml`).
 
 21. Jitter
@@ -310,13 +310,15 @@ At equal gain the slope at ff_hot is now 7 % above that at tt (1.26 mV/ns at
 481 mV/pC against 1.29 at 527), so the rise is no longer what holds the hot
 corner. What is left is the noise, 9 % higher at ff_hot, mostly the input
 device's channel noise at 85 C, and a gain 9 % lower, because the passives
-of the ff corner shorten the shaping. The hot crossings read 413 to 445 ps
-(`signoff run signoff/crossings.toml`). Also tried and not taken: the load
-gate filter capacitor as an lvt device (-5 ps at tt, but 20.8 us of start-up
-at ss_cold against the row's 20 us and the plan's 15 us), a shorter resistor
-under the PMOS cascode's gate (160 and 180 um against 200 um cost 5 and 2.4 ps
-at tt), and the NMOS cascode's reference taken from the load gate (+4 ps). The row stays open at ff_hot and at the hot
-crossings with 437.8 ps and 445.1 ps.
+of the ff corner shorten the shaping. The hot crossings read 413.7 to
+446.1 ps (`signoff run signoff/crossings.toml`, with the clamp of note 32).
+Also tried and not taken: the load gate filter capacitor as an lvt device
+(-5 ps at tt, but 20.8 us of start-up at ss_cold against the row's 20 us and
+the plan's 15 us), a shorter resistor under the PMOS cascode's gate (160 and
+180 um against 200 um cost 5 and 2.4 ps at tt), and the NMOS cascode's
+reference taken from the load gate (+4 ps). The row stays open at ff_hot and
+at the hot crossings, with 438.6 ps and 446.1 ps once the clamp of note 32
+was added.
 
 22. Start-up detector
 =====================
@@ -400,7 +402,7 @@ schematic). The string's poly and its switches carry capacitance to vss along
 R2, which acts against C2 and lags the loop, and six copies carry twice the
 capacitance of three. R2 is now copy A in series with B and C in parallel,
 the fewest copies that give 1.5 Rpz, with C2 of 4 units, and the step bench
-gives 1.42, 1.44 and 1.58 % at tt, ss_cold and ff_hot.
+gives 1.43, 1.45 and 1.59 % at tt, ss_cold and ff_hot.
 
 28. Bypass switch capacitance
 =============================
@@ -441,7 +443,7 @@ Rpz whatever Cpz was, and R2 C2 grew with C2. Cc of 3 units makes the loop
 faster: in the same scratch copy at ss_cold the baseline fell from 1.91 to
 1.03 mV. With Cc of 3 units and Cpz of 12, the codes lie from 2 to 13 over
 the CI corners and the crossings, the baseline of the high range is at most
-1.13 mV at the CI corners, and TIA2's step overshoot is at most 1.58 %.
+1.18 mV at the CI corners, and TIA2's step overshoot is at most 1.59 %.
 
 31. The model's TIA2 loop across codes
 ======================================
@@ -457,8 +459,8 @@ slopes carried the jump; at ss_cold they made b2 negative at code 10. The
 second fit is now read through its moments, d1 = t2 + b1 and d2 = b2 + t2 b1,
 with the first fit's t2, and b1 and b2 follow a power of R2 between the two
 fits, which keeps them positive at every code. The model bench then gives
-1.48, 0.81 and 1.51 % at tt, ss_cold and ff_hot (`signoff sim
-signoff/straw_fe.toml model --corner tt,ss_cold,ff_hot`), and the known-answer
+1.50, 0.77 and 1.53 % at tt, ss_cold and ff_hot (`signoff run
+signoff/straw_fe.toml`, with the clamp of note 32), and the known-answer
 tests of the exponents are in the project's tests.
 
 32. Clamp device of TIA1

@@ -3,7 +3,8 @@
 straw_fe is one readout channel for a straw-tube tracker on SKY130 at 1.8 V. It takes the anode
 current of one straw on a 50 pF detector, shapes it to a short unipolar pulse of 500 mV/pC with
 the ion tail cancelled, so that the output is back at its baseline 200 ns after the peak and one
-channel keeps up with 1 MHz of hits, and fires a continuous-time discriminator for the chip's TDC.
+channel keeps up with 1 MHz of hits of up to 3 pC, and fires a continuous-time discriminator for
+the chip's TDC.
 The shaped pulse is also an output for the chip's ADC.
 
 ## 1. Block diagram
@@ -18,7 +19,7 @@ hand-written SPICE subcircuit of kit devices under `ip/`, and tia1 is drawn unde
        |  single NMOS input                              (+ at vref)               |
    detector   on vdd_fe                              [ thbuf ] <-RC-- vth          +--> disc (-)
    50 pF                                                 vthb -------------------------> disc (+) --o disc_out
-          [ rail ]  vdd_fe, a regulated supply for tia1 and the replica
+          [ rail ]  vdd_fe, 11/12 of vdd (1.652 V at tt), a regulated supply for tia1 and the replica
           [ bias ]  currents, TIA1's gates, vref from a 1/16 replica of tia1's input branch,
                     vbl = buffered vref, start-up bypass of the slow filters
 ```
@@ -39,7 +40,7 @@ The channel's pins are listed below.
 ## 2. Results
 
 The figures below come from `signoff run signoff/straw_fe.toml` on this revision (report of
-2026-12-21 13:07 UTC, SIGNOFF OPEN with the jitter row open). tia1 is simulated as Magic's
+2026-12-21 16:02 UTC, SIGNOFF OPEN with the rows marked open). tia1 is simulated as Magic's
 capacitance extraction of its layout with parallel fingers joined (`make extract`), and every
 other block from its schematic. Every bench loads the vbl pin with 100 kOhm and 10 pF and sets
 vth from it. Noise figures are .noise estimates. Limits are the specification's, and a row
@@ -68,10 +69,9 @@ marked open is listed in `signoff/pending`.
 | Time walk, 30 to 100 fC, stretch (ns) | 5 | 30.4 | 37.9 | 20.0 | missed, stretch, open |
 | Two hits 1 us apart resolved, stretch | 1 | 1 | 1 | 1 | met |
 
-The specification states the supply power at the typical corner. The same power bench at the
-other two corners (`signoff sim signoff/straw_fe.toml power --corner ss_cold,ff_hot`) reads
-6.16 mW at ss_cold and 11.09 mW at ff_hot, where TIA1's current is raised at 85 C and the supply
-is 1.9 V.
+The specification states the supply power at the typical corner. The bias bench of the same run
+reads 6.84 mW at tt, 6.17 mW at ss_cold and 11.11 mW at ff_hot, where TIA1's current is raised
+at 85 C and the supply is 1.9 V.
 
 The project's own rows are listed below, from the same run.
 
@@ -96,26 +96,30 @@ The project's own rows are listed below, from the same run.
 | Icarus against Verilator on the model's peaks (%) | 0.1 | 0 | 0 | 0 | met |
 
 The model rows come from the model bench, which fits the real-number model of `model/` to the
-transistor chain at each corner and runs it under Icarus Verilog and Verilator. Two circuit
-faults are planted, and the same run catches both: the vbl buffer's compensation at a quarter of
-its area, caught by the vbl ring-back row (12.0 to 21.0 %), and C2 of tia2 from two units
-instead of four, caught by the model's gain in the high range (679.3 to 710.7 mV/pC). The
+transistor chain at each corner and runs it under Icarus Verilog and Verilator. Three circuit
+faults are planted, and the same run catches each: the vbl buffer's compensation at a quarter of
+its area, caught by the vbl ring-back row (12.0 to 21.0 %), C2 of tia2 from two units instead
+of four, caught by the model's gain in the high range (676.9 to 708.0 mV/pC), and the resistor
+under the bias cell's cascode reference at a quarter of its length, caught by the bias headroom
+row (0.049 to 0.085 V). The
 datasheet, `doc/datasheet.rst`, lists every row with its source and run, the main curves and the
 model's long records: the model's linearity and the transistor chain's 0.52 % compression at
 400 fC (`make linearity`), and the pile-up of a 1 MHz Poisson train (`make poisson`, the model
 at tt, 7 to 18 % of hits lost to pile-up).
 
-`signoff run signoff/crossings.toml` (report of 2026-12-21 12:47 UTC, SIGNOFF OPEN with the
-jitter row open) runs the pulse, noise and psrr benches at seven crossings of process, supply,
-temperature and passives, with the same extracted tia1. The trim lands between codes 2 and 13.
-The high-range gain spans 464.9 to 542.2 mV/pC there and the low range 291.3 to 324.6 mV/pC,
-inside the specification's windows with 4 % margin. The jitter reads 338.3 to 353.9 ps at the
-cold crossings and 413.1 to 445.1 ps at the four crossings at 85 C, which stay open. ENC stays
-at or under 1.20 fC and the supply ripple at the discriminator input under 1.12 mV at every
-crossing.
+`signoff run signoff/crossings.toml` (report of 2026-12-21 15:32 UTC, SIGNOFF OPEN with the jitter and
+bias headroom rows open) runs the pulse, noise, psrr and bias benches at seven crossings of
+process, supply, temperature and passives, with the same extracted tia1. The trim lands between
+codes 2 and 13. The high-range gain spans 463.4 to 540.3 mV/pC there and the low range 290.7 to
+324.0 mV/pC, inside the specification's windows with 4 % margin. The jitter reads 338.8 to
+354.5 ps at the cold crossings and 413.7 to 446.1 ps at the four crossings at 85 C, which stay
+open. ENC stays at or under 1.20 fC and the supply ripple at the discriminator input under
+1.11 mV at every crossing. The bias cell keeps 0.1 V of Vds except in TIA2's sink cascode at three
+crossings at 1.7 V with passives low (64 to 80 mV), which stays open.
 
-`signoff run signoff/tia1.toml` (report of 2026-12-21 13:08 UTC, SIGNOFF PASS) checks the drawn
-tia1 alone: DRC and LVS clean, 74,195 um2, its transimpedance from in to pre at 1 MHz within 20 %
+`signoff run signoff/tia1.toml` (report of 2026-12-21 16:03 UTC, SIGNOFF PASS) checks the drawn tia1 alone,
+with the clamp from pre back to in that drains large hits: DRC and LVS clean, 75,359 um2, its
+transimpedance from in to pre at 1 MHz within 20 %
 of 41 kOhm at the three corners, and a planted short of two Rf units caught by LVS.
 
 The jitter at ff_hot and at the hot crossings is held by noise, not by the rise: at equal gain
@@ -123,6 +127,16 @@ the slope at ff_hot is 7 % above tt's, while the noise referred to the input is 
 the gain 9 % lower, and the input device makes 57 % of the noise power there (failure note 21,
 with its three attempts). The time walk is large because a 30 fC hit peaks near 16 mV, so the
 10 mV threshold sits far up its leading edge.
+
+Large hits, supply steps and the bias cell's headroom have benches of their own. After a hit of
+1, 3 or 10 pC the channel fires exactly one pulse, and a 100 fC hit 1 us later is read within
+5 % after 3 pC at every CI corner, so one channel keeps up with 1 MHz of hits of up to 3 pC. After
+10 pC the probe is 12.4 % off at ss_cold, because TIA2's class-A pull-up slews out back from the
+bottom (failure notes 33 and 36). A supply step of 100 mV in 100 ns inside 1.7 to 1.9 V leaves
+out within 2 mV of its baseline 5 us later, but fires one pulse at a 10 mV threshold at ff_hot,
+through the rail's pass device and TIA1 (failure note 34). Both stay open. The spread of out less
+vbl over 30 mismatch samples reads 3.52 mV against the project's 3 mV since the clamp's device
+changed the fixed-seed draw (failure note 35), and stays open too.
 
 ## 3. Use
 
@@ -136,8 +150,10 @@ every configuration in `signoff/` and prints the list of open items.
 After a signoff run, `make params` copies the model's fitted parameters of the three corners to
 `model/params/`, and `make plots` redraws the datasheet's curves, its layout picture and its
 tables from the runs. `make plots` stops with the name of the run it is missing and leaves the
-committed curves as they are. `make linearity` and `make poisson` write the model's long records
-under `build/records/`; they stay out of CI.
+committed curves as they are. `make integration` runs the benches of the datasheet's integration
+chapter (pin levels and settling, pulse width against charge, power under hits) at the three
+corners and writes its tables. `make linearity` and `make poisson` write the model's long records
+under `build/records/`. These three stay out of CI.
 
 ```
 make sim
@@ -148,12 +164,13 @@ The times below were taken on this machine, 8 cores, on this revision.
 
 | Command | Time |
 |---|---|
-| `make sim` | about 3 minutes |
-| `make test` | about 33 minutes, of which 30 for the three signoff runs |
+| `make sim` | 2.5 minutes in a clean clone, layout and extraction included |
+| `make test` | 46 minutes in a clean clone, run partly beside other jobs; 30 of the 46 are the straw_fe sign-off run |
 | `make layout`, `make extract` | 18 seconds together |
 | `make model` | 38 seconds |
 | `python3 -m pytest -q tests` | 72 seconds |
 | `make params`, `make plots` | 8 seconds together |
+| `make integration` | 11 minutes, measured while other runs shared the cores |
 | `make linearity` | 12 minutes, almost all the transistor chain |
 | `make poisson` | 5.5 minutes |
 
