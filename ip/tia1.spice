@@ -45,8 +45,8 @@ XCF   pre   in    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=7 $ Rf Cf near 29 n
 * An anode current above about 10 uA would drive pre into its load and cut the
 * input device. The diode-connected lvt nfet takes that excess back to in, so
 * the loop stays closed and in and the rail stay put. Its body sits at vss,
-* which raises its threshold to about 0.6 V above in at tt. At rest it has no
-* voltage across it.
+* which puts its 1 uA point near 0.5 V above in at tt (0.4 V at ff_hot, 0.6 V
+* at ss_cold). At rest it has no voltage across it.
 XCLP  pre   pre   in    vss    sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 
 * low range, 15 units and 5 capacitor units switched in parallel
