@@ -139,33 +139,29 @@ model of section 6 with the parameters fitted at that corner.
 The rows below are missed at one or more corners and stay open in
 signoff/pending after the attempts recorded in the design failure notes.
 
-- Discriminator jitter, 100 fC at 20 mV, high range (limit 400 ps): 386.1 ps
-  at tt, 343.1 ps at ss_cold and 438.6 ps at ff_hot, and 338.8 to 446.1 ps at
-  the crossings, open at ff_hot and at the four crossings at 85 C (413.7 to
-  446.1 ps). At ff_hot the noise referred to the input is 9 % above tt's and
-  the gain 9 % lower, while the slope per unit of gain is 7 % above tt's. The
-  input device makes 57 % of the noise power at the comparator's first stage
-  there, TIA1's resistors 17 %, TIA2 12 % and the bias cell 9 % (the split
-  of a scratch copy of the noise bench at ff_hot, attempt 3 of failure note
-  21). The figures are from the noise bench in the straw_fe and crossings runs
-  of section 9, and the three attempts of this revision, each with its split,
-  slope and figure, are in failure note 21.
-- 100 fC probe 1 us after a 10 pC hit (project row, 10 %): 12.39 % at
-  ss_cold, with 5.18 % at tt and 8.13 % at ff_hot (overload bench). TIA2's
+- Discriminator jitter, 100 fC at 20 mV, high range (limit 400 ps): 390.4 ps
+  at tt, 346.0 ps at ss_cold and 432.1 ps at ff_hot, and 342.2 to 436.8 ps at
+  the crossings, open at ff_hot and at the five crossings at 85 C (417.9 to
+  436.8 ps). The split by device of attempt 3 of failure note 21, made on the
+  revision before the cascodes of note 37, gave the input device 57 % of the
+  noise power at the comparator's first stage at ff_hot, TIA1's resistors
+  17 %, TIA2 12 % and the bias cell 9 %. The figures are from the noise bench
+  in the straw_fe and crossings runs of section 9, and the attempts, each with
+  its split, slope and figure, are in failure notes 21 and 37.
+- 100 fC probe 1 us after a 10 pC hit (project row, 10 %): 10.48 % at
+  ss_cold, with 4.92 % at tt and 7.84 % at ff_hot (overload bench). TIA2's
   class-A pull-up slews out back from the bottom; the tries of a class-AB
   pull-up are in failure notes 33 and 36.
 - Discriminator pulses after 100 mV supply steps at a 10 mV threshold
-  (project row, none): one pulse in each range at ff_hot on the step back to
-  1.9 V (supply-step bench). The edge passes the rail's pass device and TIA1
-  (failure note 34).
-- Spread of out less vbl over 30 mismatch samples (project row, 3 mV):
-  3.52 mV at tt (offset bench, failure note 35).
+  (project row, none): one pulse in the high range at ff_hot on the step back
+  to 1.9 V, where out falls 11.06 mV within the edge (supply-step bench). The
+  edge passes the rail's pass device and TIA1 (failure note 34).
 - Smallest Vds in the bias cell at the crossings (project row, 0.1 V): 64 to
   80 mV in TIA2's sink cascode at three crossings at 1.7 V with passives low
   (bias bench in the crossings run).
-- Time walk between 30 fC and 100 fC at 10 mV (stretch, limit 5 ns): 30.4 ns
-  at tt, 37.9 ns at ss_cold and 20.0 ns at ff_hot (walk bench). A 30 fC hit
-  peaks near 16 mV, so the threshold sits far up its leading edge.
+- Time walk between 30 fC and 100 fC at 10 mV (stretch, limit 5 ns): 30.2 ns
+  at tt, 39.6 ns at ss_cold and 17.8 ns at ff_hot (walk bench). A 30 fC hit
+  peaks near 15 mV, so the threshold sits far up its leading edge.
 
 5.2 Curves
 ----------
@@ -228,14 +224,15 @@ a slow threshold ramp for the comparator's toggle points, the chain's AC
 transfer from the anode current to pre and out in each range, TIA2's
 transfer from a current drawn at pzo, and Rpz at DC over the 16 codes. It
 fits TIA1 below 30 MHz, TIA2 below 15 MHz and the pole-zero pair below
-10 MHz. TIA2 is fitted twice, at the trimmed code and three codes from it,
-and b1 and b2 follow a power of R2 between the two fits (failure note 31).
+10 MHz. TIA2 is fitted twice, at the trimmed code and three codes below it
+(above it below code 3), and b1 and b2 follow a power of R2 between the two
+fits (failure notes 31 and 37).
 R2 at each code is the rpz bench's DC sweep scaled to the fitted R2. The
 bench writes the parameter file, runs the model under both simulators with
 the same hits and prints the worst peak error. The peaks agree within
-1.50 % at tt, 0.77 % at ss_cold and 1.53 % at ff_hot, both simulators give
-the same peaks, and the model's gains are 524.6, 532.1 and 479.9 mV/pC in the
-high range against the transistors' 524.7, 530.5 and 479.6 mV/pC (straw_fe
+0.77 % at tt, 0.48 % at ss_cold and 0.67 % at ff_hot, both simulators give
+the same peaks, and the model's gains are 509.6, 507.5 and 481.9 mV/pC in the
+high range against the transistors' 510.5, 506.8 and 482.8 mV/pC (straw_fe
 run of section 9). The fitted files of that run are model/params/tt.params,
 ss_cold.params and ff_hot.params.
 
@@ -251,65 +248,63 @@ same files.
      - ss_cold
      - ff_hot
    * - Trimmed code, high / low range
-     - 7 / 5
-     - 3 / 2
-     - 12 / 10
+     - 6 / 6
+     - 3 / 3
+     - 11 / 11
    * - r1, high / low range (kOhm)
-     - 41.26 / 23.31
-     - 45.66 / 25.82
-     - 36.55 / 20.65
+     - 37.18 / 21.95
+     - 41.13 / 24.31
+     - 32.98 / 19.47
    * - a1, high / low range (ns)
-     - 47.8 / 39.3
-     - 54.3 / 46.1
-     - 45.4 / 35.1
+     - 40.4 / 35.4
+     - 47.5 / 42.5
+     - 34.6 / 29.3
    * - Rpz, code 0 / 15 (kOhm)
-     - 58.3 / 119.6
-     - 65.0 / 132.3
-     - 51.6 / 106.1
+     - 54.1 / 115.5
+     - 60.4 / 127.8
+     - 48.0 / 102.5
    * - R2, code 0 / 15 (kOhm)
-     - 87.7 / 179.9
-     - 97.8 / 198.8
-     - 77.7 / 159.6
+     - 81.4 / 173.5
+     - 90.9 / 191.8
+     - 72.1 / 153.9
    * - Cpz (pF)
-     - 1.344
+     - 1.341
      - 1.537
-     - 1.148
+     - 1.153
    * - r2_ref, R2 at the trimmed high-range code (kOhm)
-     - 130.5
-     - 117.5
-     - 143.4
+     - 118.1
+     - 110.5
+     - 132.1
    * - t2, b1 (ns)
-     - 43.9, 25.5
-     - 41.8, 35.3
-     - 2.1, 57.7
+     - 32.9, 30.3
+     - 37.1, 36.4
+     - 32.4, 24.8
    * - b1_exponent, b2_exponent
-     - 1.27, -2.44
-     - 1.41, -3.47
-     - 1.24, 0.47
+     - 1.51, -2.21
+     - 1.72, -2.46
+     - 2.80, -10.50
    * - Comparator offset, hysteresis (mV)
-     - -0.85, 2.39
-     - -0.24, 2.33
-     - -2.79, 2.70
+     - -0.86, 2.38
+     - -0.26, 2.33
+     - -2.84, 2.71
    * - Comparator delay (ns)
      - 12.5
-     - 14.3
-     - 10.7
+     - 14.4
+     - 10.4
 
-TIA2's fitted transfer is a cubic, and where it puts its one real pole
-depends on the corner: at tt and ss_cold that pole, t2, lies near R2 C2
-(42 to 44 ns) with a complex pair in b1 and b2, while at ff_hot the pair
-takes R2 C2 and the real pole lies at 2.1 ns. The product of the sections is
-what the model needs, and its first moment t2 + b1 reads 69.4, 77.1 and
-59.8 ns at tt, ss_cold and ff_hot.
+TIA2's fitted transfer is a cubic with three real poles at each of the three
+corners. t2, the slowest, reads 32.9, 37.1 and 32.4 ns at tt, ss_cold and
+ff_hot, and the first moment t2 + b1 63.3, 73.5 and 57.2 ns. At ff_hot the
+two fits, at codes 11 and 8, give steep exponents, so there the model's loop
+is a fit near the trimmed code only.
 
 6.1 Model records
 -----------------
 
-The records below are too long for CI and are make targets. They were made
-on the parameters fitted at tt before the clamp of section 7 was added,
-which moved the gain at tt by 0.3 %. The linearity record (`make
-linearity`) runs the model fitted at tt from 10 to 400 fC in each range at
-the trimmed codes (7 in the high range, 5 in the low range), and the
+The records below are too long for CI and are make targets, made on the
+parameters fitted at tt in the straw_fe run of section 9. The linearity
+record (`make linearity`) runs the model fitted at tt from 10 to 400 fC in
+each range at the trimmed codes (6 in both ranges), and the
 transistor chain at tt at its own trimmed codes, the same (`signoff sim
 model/records.toml linearity --corner tt`).
 
@@ -323,22 +318,22 @@ model/records.toml linearity --corner tt`).
      - Transistor peak at 400 fC (mV)
      - Transistor against 4 x the 100 fC peak (%)
    * - High
-     - 526.39
+     - 509.63
      - 0.000
-     - 209.56
-     - -0.52
+     - 203.37
+     - -0.41
    * - Low
-     - 314.15
+     - 312.36
      - 0.000
-     - 127.25
-     - -0.24
+     - 125.69
+     - -0.18
 
 The model is linear by construction, so its record checks only the chain of
-sections. The transistor chain compresses by 0.52 % at 400 fC in the high
+sections. The transistor chain compresses by 0.41 % at 400 fC in the high
 range.
 
 The Poisson record (`make poisson`) runs the model fitted at tt, at the
-trimmed codes (7 in the high range, 5 in the low range), on a train of
+trimmed codes (6 in both ranges), on a train of
 10,000 hits with exponential intervals at a mean rate of 1 MHz (seed 1). A
 hit is found when one discriminator rise, matched to one hit only, lands
 within 100 ns of it. Missed hits are split into those whose charge cannot
@@ -361,69 +356,69 @@ of the record.
    * - high
      - 10
      - 100
-     - 1809
+     - 1688
      - 0
      - 0
-     - 18.09
-     - 18.09
+     - 16.88
+     - 16.88
    * - high
      - 10
      - 30 to 300, log-uniform
-     - 1775
+     - 1639
      - 0
      - 0
-     - 17.75
-     - 17.75
+     - 16.39
+     - 16.39
    * - high
      - 20
      - 100
-     - 1519
+     - 1401
      - 0
      - 0
-     - 15.19
-     - 15.19
+     - 14.01
+     - 14.01
    * - high
      - 20
      - 30 to 300, log-uniform
-     - 2614
-     - 1349
+     - 2623
+     - 1477
      - 0
-     - 26.14
-     - 12.65
+     - 26.23
+     - 11.46
    * - low
      - 10
      - 100
-     - 1502
+     - 1429
      - 0
      - 0
-     - 15.02
-     - 15.02
+     - 14.29
+     - 14.29
    * - low
      - 10
      - 30 to 300, log-uniform
-     - 2285
-     - 985
+     - 2251
+     - 1006
      - 0
-     - 22.85
-     - 13.00
+     - 22.51
+     - 12.45
    * - low
      - 20
      - 100
-     - 1124
+     - 1094
      - 0
      - 0
-     - 11.24
-     - 11.24
+     - 10.94
+     - 10.94
    * - low
      - 20
      - 30 to 300, log-uniform
-     - 4172
-     - 3501
+     - 4187
+     - 3543
      - 0
-     - 41.72
-     - 6.71
+     - 41.87
+     - 6.44
 
-At a mean rate of 1 MHz, 7 to 18 % of all hits arrive while the
+At a mean rate of 1 MHz, 6 to 17 % of all hits arrive while the
 discriminator is still high from the hit before, or close enough to it that
 both pulses merge, and are lost to pile-up. The channel's
 return to baseline within 200 ns bounds the amplitude error of the next
@@ -438,7 +433,7 @@ input device is split into interdigitated fingers with dummies, Rf and Rpz
 are identical res_high_po units in one array with dummies at the ends, and
 the MIM units of Cf, Cpz and the compensation sit in one array. The clamp
 from pre back to in, a diode-connected nfet_01v8_lvt of 20/0.15 um, sits
-beside the input device. The core is 75,359 um2, and DRC and LVS are clean
+beside the input device. The core is 74,933 um2, and DRC and LVS are clean
 (signoff/tia1.toml).
 
 .. image:: plots/tia1_layout.png
@@ -458,7 +453,7 @@ own supply, vdd_fe, to 11/12 of vdd, which is 1.652 V at tt (pins bench), and
 takes its reference from a divider of vdd, so that vdd_fe follows vdd
 slowly and TIA1 keeps its headroom at 1.7 V. The supply current of each
 block is listed at the end of the section. Under a regular 1 MHz train of
-100 fC hits the supply power stays within 0.02 mW of its value at rest
+100 fC hits the supply power stays within 0.03 mW of its value at rest
 (hitrate bench), because the shaper's swing is small against the bias
 currents.
 
@@ -493,25 +488,25 @@ the baseline (undershoot) means that Rpz Cpz is short of the tail, so the
 code must rise. The benches decide the four bits from the top on the sign of
 that mean and then keep whichever of the two bracketing codes leaves the
 smaller mean (benches/include/pz_search.ngs). The same search is repeated in
-the low range. At tt one code holds from -20 to 85 C: the search finds code
-7 in the high range and 5 in the low range at -20, 27 and 85 C, with gains of
-519.2, 524.7 and 522.2 mV/pC (``signoff sim signoff/straw_fe.toml pulse
---corner tt --at temp=-20,85`` beside the straw_fe run). Over process and
-the passives the code moves from 2 to 13 (section 5), so it is trimmed on
-each chip.
+the low range. At tt the search finds code 6 in the high range at 27 C and
+code 7 at -20 and 85 C, one step apart, and code 6 in the low range at all
+three, with gains of 505.6, 510.5 and 503.6 mV/pC and at most 0.38 mV of
+baseline in either range (``signoff sim signoff/straw_fe.toml pulse --corner
+tt --at temp=-20,85`` beside the straw_fe run). Over process and the passives
+the code moves from 3 to 12 (section 5), so it is trimmed on each chip.
 
 8.4 Threshold
 -------------
 
 A threshold of 10 to 20 mV below the baseline is what the specification's
 rows use. The rate of noise hits falls steeply with the threshold: it is
-under 10 Hz at 3 mV and negligible at 4 mV at every corner (table below).
+under 100 Hz at 3 mV and under 0.01 Hz at 4 mV at every corner (table below).
 The estimate takes the noise of out up to 1 GHz, past the comparator's own
 bandwidth, so it is an upper bound. The lower limit of the threshold
-therefore comes from the discriminator's offset, 1.91 mV sigma before trim,
-and the spread of out less vbl, 3.52 mV sigma (section 5), which add to the
-threshold of each channel. Together they make 4.0 mV sigma, so a threshold
-of 10 mV holds 2.5 sigma of them and 20 mV holds 5. The comparator's hysteresis and delay are
+therefore comes from the discriminator's offset, 1.86 mV sigma before trim,
+and the spread of out less vbl, 2.36 mV sigma (section 5), which add to the
+threshold of each channel. Together they make 3.0 mV sigma, so a threshold
+of 10 mV holds 3.3 sigma of them and 20 mV holds 6.6. The comparator's hysteresis and delay are
 listed with the rate.
 
 8.5 Pulse width
@@ -540,20 +535,20 @@ Every figure of this datasheet comes from the runs below, on the revision
 that carries this document, with tia1 extracted from its layout and every
 other block from its schematic.
 
-- ``signoff run signoff/straw_fe.toml``, report of 2026-12-21 16:02 UTC, SIGNOFF
-  OPEN (jitter, overload_probe_10pc, supply_step_pulses and baseline_spread
-  open): sections 5, 5.1, 5.2, 6 and 8.
-- ``signoff run signoff/crossings.toml``, report of 2026-12-21 15:32 UTC, SIGNOFF
+- ``signoff run signoff/straw_fe.toml``, report of 2026-12-22 00:37 UTC, SIGNOFF
+  OPEN (jitter, overload_probe_10pc and supply_step_pulses open): sections 5,
+  5.1, 5.2, 6 and 8.
+- ``signoff run signoff/crossings.toml``, report of 2026-12-22 00:25 UTC, SIGNOFF
   OPEN (jitter and bias_headroom open): section 5.
-- ``signoff run signoff/tia1.toml``, report of 2026-12-21 16:03 UTC, SIGNOFF PASS:
+- ``signoff run signoff/tia1.toml``, report of 2026-12-22 00:26 UTC, SIGNOFF PASS:
   sections 5, 7 and 8.
 - ``make integration`` (``signoff sim doc/integration.toml pins tot hitrate
   --corner tt,ss_cold,ff_hot``) with the straw_fe run above: section 8.
 - ``signoff sim signoff/straw_fe.toml pulse --corner tt --at temp=-20,85``:
   section 8.3.
-- ``make linearity`` and ``make poisson`` on model/params/tt.params fitted
-  before the clamp was added, and ``signoff sim model/records.toml linearity
-  --corner tt`` on the channel of that day without the clamp: section 6.1.
+- ``make linearity`` and ``make poisson`` on model/params/tt.params of the
+  straw_fe run above, and ``signoff sim model/records.toml linearity --corner
+  tt`` on the same channel: section 6.1.
 
 The plots are drawn by doc/plots.py and the tables of section 5 by
 doc/tables.py (``make plots``) from those runs.

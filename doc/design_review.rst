@@ -164,7 +164,7 @@ start-up or offset.
      - low
      - Span of 0.71 to 1.33: at ss, 1.7 V, 85 C, passives low the best code is near 15.7, past the top; at ff, 1.7 V, 85 C it is 15
      - Back to 18 fixed units (0.75 to 1.37) once C5 is in
-     - Superseded: the string now has 14 fixed units with Cpz of 11 units, and the trim lands at codes 4 to 13 over the CI corners and the crossings (rows trim_span_high and trim_span_low)
+     - Superseded: the string has 13 fixed units with Cpz of 12 units, and the trim lands at codes 3 to 12 over the CI corners and the crossings (rows trim_span_high and trim_span_low)
 
 3. Revision 2 of the plan
 =========================
@@ -367,22 +367,22 @@ large hits and the bias cell's headroom) are not built yet.
      - high
      - High-range gain at ff, 1.7 V, 85 C with passives low: 397.4 mV/pC, because the trim sets Rpz to td/Cpz and the peak followed the absolute R2
      - R2 built of three copies of the Rpz string (A in series with B and C in parallel), so that it follows the code; Cpz of 12 units and C2 scaled with it to centre the codes (failure notes 20 and 30)
-     - Cured. The high range reads 479.6 to 530.5 mV/pC at the CI corners and 463.4 to 540.3 at the crossings, the low range 290.7 to 324.0, inside the window with 4 % margin. Pulse bench, ``signoff run signoff/straw_fe.toml`` and ``signoff run signoff/crossings.toml``
+     - Cured. The high range reads 482.8 to 510.5 mV/pC at the CI corners and 469.9 to 518.7 at the crossings, the low range 295.6 to 315.1, inside the window with 12 % margin. Pulse bench, ``signoff run signoff/straw_fe.toml`` and ``signoff run signoff/crossings.toml``
    * - D2
      - high
      - Jitter 401 ps at tt and 507 ps at ff_hot, with a pending reason that its own split contradicted
      - Input device of 3840/0.35 um, TIA1's current raised at 85 C, TIA2's degeneration halved and Cc of 3 units; the split redone at tt and ff_hot before and after each lever (failure note 21)
-     - Met at tt (386.1 ps) and ss_cold (343.1 ps); open at ff_hot (438.6 ps) and the hot crossings (413.7 to 446.1 ps). The slope per unit of gain at ff_hot is now 7 % above tt's, and the reason in signoff/pending gives the split. Noise bench at the CI corners and crossings
+     - Met at tt (390.4 ps) and ss_cold (346.0 ps); open at ff_hot (432.1 ps) and the hot crossings (417.9 to 436.8 ps). The reason in signoff/pending gives the split of failure note 21, made before the cascodes of note 37. Noise bench at the CI corners and crossings
    * - T1
      - high
      - With Rf, R2 and Rpz all on the code the gain goes as 1/C, a spread of about 1.50 over the crossings
      - Rf stays fixed and only R2 follows Rpz, so the gain goes as the square root of Rf/Cf
-     - Cured. The high range spans a ratio of 1.17 over the crossings (same runs as D1)
+     - Cured. The high range spans a ratio of 1.10 over the crossings (same runs as D1)
    * - T2
      - high
      - Coded strings that are not scaled copies of the Rpz string miss the ratio by -16 to +9 % of gain, and a quarter unit of switch resistance adds up to 15 % at code 0
      - R2 of whole copies of the string with its switches, which are single nfets of 16 um under 0.1 unit at ss_cold
-     - Cured. The rpz bench sweeps R2 beside Rpz over the 16 codes at DC: R2/Rpz within 0.13 % of its mean, switches at most 0.073 unit (rows r2_ratio and switch_resistance, ``signoff run signoff/straw_fe.toml``)
+     - Cured. The rpz bench sweeps R2 beside Rpz over the 16 codes at DC: R2/Rpz within 0.14 % of its mean, switches at most 0.040 unit (rows r2_ratio and switch_resistance, ``signoff run signoff/straw_fe.toml``)
    * - T4
      - high
      - The first jitter budget multiplied levers that overlap, such as more gate area for the 1/f at the cost of its capacitance
@@ -416,7 +416,7 @@ corners now, and the table below gives what those runs show.
      - high
      - Supply step at ss_cold, vdd 1.7 to 1.9 V in 100 ns: out moved -15.6 / +22.6 mV and the discriminator fired for 103 ns at 10 mV with no hit
      - Supply-step bench, 100 mV steps with 100 ns edges inside 1.7 to 1.9 V, rows supply_step_pulses and supply_step_settle
-     - Open. Settling is met (at most 1.07 mV 5 us after each step), but one pulse fires in each range at ff_hot on the step back to 1.9 V. The edge reaches out through the rail's pass device and TIA1, not through the rail's reference (failure note 34). Supply-step bench in ``signoff run signoff/straw_fe.toml``
+     - Open. Settling is met (at most 1.11 mV 5 us after each step), but one pulse fires in the high range at ff_hot on the step back to 1.9 V. The edge reaches out through the rail's pass device and TIA1, not through the rail's reference (failure note 34). Supply-step bench in ``signoff run signoff/straw_fe.toml``
    * - T3
      - high
      - A rail reference that does not follow vdd would cost TIA1 0.2 to 0.3 V of headroom
@@ -426,7 +426,7 @@ corners now, and the table below gives what those runs show.
      - high
      - Large hits at tt: 10 pC lifted pre above vdd_fe, kept disc_out high 722 ns, and the next 100 fC hit read 738 mV/pC; TIA2's pull-up is class A at 48 uA
      - Overload bench, 1, 3 and 10 pC hits each followed by 100 fC 1 us later, rows overload_pulses, overload_probe_3pc and overload_probe_10pc; clamp of T5; TIA2's output stage
-     - One pulse per hit at every corner and the 3 pC probe within 5 %. The 10 pC probe is open at ss_cold (12.39 %), because TIA2's class-A pull-up slews out back from the bottom. AC-coupled pull-ups left a memory (failure note 33), and class-AB boosts met the row but raised the jitter by 4.5 to 17 ps (failure note 36), so none was kept. Overload bench in ``signoff run signoff/straw_fe.toml``
+     - One pulse per hit at every corner and the 3 pC probe within 5 %. The 10 pC probe is open at ss_cold (10.48 %), because TIA2's class-A pull-up slews out back from the bottom. AC-coupled pull-ups left a memory (failure note 33), and class-AB boosts met the row but raised the jitter by 4.5 to 17 ps (failure note 36), so none was kept. Overload bench in ``signoff run signoff/straw_fe.toml``
    * - T5
      - high
      - A clamp from pre to a supply would hold in off its operating point and kick out on release
@@ -438,15 +438,40 @@ corners now, and the table below gives what those runs show.
      - The Vgs/R loop was refolded at vdd in the bias cell's rework of TIA1's current; the bias bench prints the smallest Vds of the reference's devices and sinks, held by the row bias_headroom at 0.1 V
      - Met at the CI corners, where XMRB has 0.178 V at ss_cold. At three crossings with passives low at 1.7 V, TIA2's sink cascode XMC2 is at 64 to 80 mV and stays open in the crossings configuration. Bias bench in both configurations
 
-9. Runs
-=======
+9. Findings in use
+==================
 
-The column "Now" of sections 2 to 8 quotes these runs of this revision, with tia1 extracted
-from its layout and the other blocks from their schematics:
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Now
+   * - D6
+     - high
+     - ff, 85 C, passives high: 2.44 mV of baseline at 1.7 V
+     - Longer TIA1 cascodes, Rf of 9 units, 13 fixed Rpz units (failure note 37)
+     - Met, at most 1.18 mV at the crossings
+   * - D7
+     - medium
+     - A code or range change fires the discriminator once
+     - Datasheet sections 3 and 8.2 tell the user
+     - Documented; no bench counts it
+
+10. Runs
+========
+
+The column "Now" of sections 7 to 9 quotes these runs of this revision, with tia1 extracted
+from its layout and the other blocks from their schematics. Sections 2 to 6 record earlier
+reviews, and their column "Now" gives the figures of the runs of the revision in which each was
+written; where they overlap, sections 7 to 9 and the datasheet supersede them.
 
 - ``signoff run signoff/straw_fe.toml`` (CI corners tt, ss_cold and ff_hot, 30 mismatch samples
   for the offset bench)
-- ``signoff run signoff/crossings.toml`` (the crossings, pulse, noise and psrr benches)
+- ``signoff run signoff/crossings.toml`` (the crossings, pulse, noise, psrr and bias benches)
 - ``signoff run signoff/tia1.toml`` (DRC, LVS and the transimpedance of the drawn core)
 - ``make model`` and ``python3 -m pytest -q tests`` (the model's testbench under both
   simulators, the known-answer cases of section 6)

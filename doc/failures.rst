@@ -537,8 +537,9 @@ before the clamp of note 32 was added to tia1, and 3.52 mV after it, against
 the discriminator's offset, which the clamp cannot reach, moved from 2.10 to
 1.91 mV sigma, so the samples were drawn afresh once tia1 gained a device.
 The spread therefore lies near the row's limit, and the earlier 2.76 mV held
-it by the draw. The row is open, and the split of the spread among the vbl
-buffer, the replica and TIA2 is the next measurement.
+it by the draw. With the longer cascodes and the replica of note 37 the row
+reads 2.36 mV and is met; its split among the vbl buffer, the replica and
+TIA2 was not measured.
 
 36. Class-AB boost in TIA2
 ==========================
@@ -568,3 +569,62 @@ three corners.
 None was kept, because the jitter at tt would leave its 390 ps target. A
 boost that idles at zero and turns on only once `first` falls by a few
 hundred mV is the next try.
+
+37. Return to baseline at 85 C with fast transistors and high passives
+=======================================================================
+
+Once the crossings held baseline_high as a row, the pulse bench read 2.44 mV
+at ff, 1.7 V, 85 C with the passives high and 2.07 mV at 1.9 V there, against
+2 mV (`signoff sim signoff/crossings.toml pulse`, every crossing, extracted
+tia1). Scratch copies of that run at 1.7 V, with the code held, found the
+cause:
+
+- out at code 8 was still 1.7 to 2.5 mV below its baseline at peak + 200 ns
+  and crossed 1.9 mV above it 100 ns later. Codes 4 to 7 moved the point at
+  peak + 200 ns by less than 0.5 mV, because a larger Rpz raises the
+  overshoot of the pole-zero network and, with R2 on the code, lengthens R2
+  C2 by the same step. The point is set by the shaping, not by the code.
+- An AC run from a current at in to pre gave a closing time constant of 67
+  ns, against 53 ns at ss, 1.7 V, 85 C with the same passives and 40 ns at
+  tt. TIA1's open-loop gain, pre over in at 100 kHz, was 192 there against
+  306 and 335, and the 57 pF at in divided by it added 0.3 pF beside Cf's
+  0.78 pF. A current into pre with in held put 2.65 kOhm at pre: the nmos
+  cascode (0.15 um) and the pfet cascode (0.35 um) each had a gm ro near 5 at
+  ff and 85 C, against 13 and 11 at tt.
+- Holding vcp, vcn, vpb, vdd_fe or vref with 1 uF changed the point by at
+  most 0.17 mV, and shifting vcn down or vcp up by 0.1 V left the open-loop
+  gain within 3 %. A negative conductance of 0.3 mS at pre, DC-blocked, took
+  the point to 1.38 mV and the code from 8 to 4. TIA2 with an ideal amplifier
+  in place of its own left 2.76 mV.
+
+Attempts, each run with the pulse and noise benches at the crossings and at
+the CI corners (`signoff sim`, extracted tia1):
+
+1. Both cascodes longer, the nmos one 800/0.25 um and the pfet one 1280/0.5
+   um, with the bias cell's replica alike: open-loop gain 343 at ff, 1.7 V,
+   85 C and 504 at tt, baseline_high 1.78 and 1.89 mV at ff, 85 C with the
+   passives high (1.7 and 1.9 V), jitter 428.8 ps at ff_hot. Met, with
+   0.11 mV to spare.
+2. Rf of 9 units on top, which also brought the gain back to the middle of
+   its window: baseline_high at most 1.31 mV at every crossing, but the low
+   range's trim reached code 1 at ss_cold.
+3. The pole-zero string with 13 fixed units in place of 14, in tia1 and in
+   the three copies in tia2, which moves every code up by one: kept. In
+   `signoff run signoff/crossings.toml` and `signoff run
+   signoff/straw_fe.toml` baseline_high reads at most 1.18 mV (ff, 1.9 V,
+   85 C, passives high) and 1.02 mV at 1.7 V there, the trim lands on codes
+   3 to 12 in both ranges, the high range's gain spans 469.9 to 518.7 mV/pC,
+   and the jitter reads 432.1 ps at ff_hot and at most 436.8 ps at the
+   crossings, against 438.6 and 446.1 ps before. TIA1's closing time constant
+   at ff, 1.7 V, 85 C with the passives high fell from 73.5 to 57.4 ns (fit of
+   pre's AC response), and its damping stays 1.2 or more at the CI corners.
+
+The model bench's second fit of TIA2, three codes above the trim, then gave
+a negative b2 at ff_hot (code 14), because b2 falls with R2. It is now taken
+three codes below the trim wherever there is room.
+
+Changes of TIA2 alone were tried on attempt 1 and not kept: C2 of 3 units met
+the row with 0.42 mV but took the gain to 612 mV/pC and the trim to code 0,
+and cost 8 to 11 ps of jitter; Cc of 1.5 to 2.5 units, Rz of 0.45 to 0.8 of
+its value and twice the output stage's current each traded the baseline
+against 4 to 16 ps of jitter or moved the low range's trim to code 0.

@@ -184,10 +184,10 @@ XC12  vss   vcn    vss   vss     sky130_fd_pr__nfet_01v8     w=20 l=20 m=2 ad=5.
 * own gates. Edit both cells together.
 
 XM1   casc     vref_raw vss      vss    sky130_fd_pr__nfet_01v8     w=240 l=0.35 nf=48 ad=34.8 as=35.53 pd=254.4 ps=259.7
-XM2   vref_raw vcn      casc     vss    sky130_fd_pr__nfet_01v8     w=30  l=0.15 nf=6  ad=4.35 as=8.7  pd=31.8  ps=63.6
+XM2   vref_raw vcn      casc     vss    sky130_fd_pr__nfet_01v8     w=50  l=0.25 nf=10 ad=7.25 as=14.5 pd=53    ps=106
 XR3   vdd_fe   lsrc     vss             sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=7
 XM3   ldrn     vpb      lsrc     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=130 l=0.5  nf=65 ad=30.16 as=37.7 pd=171.6 ps=218.4
-XM4   vref_raw vcp      ldrn     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=60  l=0.35 nf=12 ad=8.7  as=17.4 pd=63.6  ps=127.2
+XM4   vref_raw vcp      ldrn     vdd_fe sky130_fd_pr__pfet_01v8_lvt w=80  l=0.5  nf=16 ad=11.6 as=23.2 pd=84.8  ps=169.6
 
 * ------------------------------------------------------------------------------
 * vref filter

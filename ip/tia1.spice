@@ -14,12 +14,12 @@
 
 * input device and cascode
 XM1   casc  in    vss   vss    sky130_fd_pr__nfet_01v8     w=3840 l=0.35 nf=768  ad=556.8 as=568.4 pd=4070.4 ps=4155.2 $ moderate inversion, Cgg 6.2 pF beside 50 pF, gm near 59 mS at 2.8 mA
-XM2   pre   vcn   casc  vss    sky130_fd_pr__nfet_01v8     w=480  l=0.15 nf=96   ad=69.6  as=139.2 pd=508.8 ps=1017.6 $ short L keeps the casc pole far above the loop
+XM2   pre   vcn   casc  vss    sky130_fd_pr__nfet_01v8     w=800  l=0.25 nf=160  ad=116   as=232   pd=848   ps=1696   $ gm ro near 15 at ff and 85 C, where 0.15 um gave 5 and stretched TIA1's closing time
 
 * degenerated cascoded load
 XR3   vdd_fe lsrc vss          sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=112                                     $ 37 Ohm, 0.15 V at 4.1 mA, load noise near 4kT/Rs
 XM3   ldrn  vpb   lsrc  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=2080 l=0.5  nf=1040 ad=482.6 as=603.2 pd=2746 ps=3494 $ 2 um fingers as in the reference device
-XM4   pre   vcp   ldrn  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=960  l=0.35 nf=192  ad=139.2 as=278.4 pd=1017.6 ps=2035.2 $ wide for a small Vdsat, so that pre can swing at 1.7 V and 85 C
+XM4   pre   vcp   ldrn  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=1280 l=0.5  nf=256  ad=185.6 as=371.2 pd=1356.8 ps=2713.6 $ gm ro near 12 at ff and 85 C, where 0.35 um gave 5; wide for a small Vdsat at 1.7 V and 85 C
 
 * compensation at pre
 XCL   pre   vss   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=40 $ GBW near 1.3 GHz, limits the noise bandwidth of the loop
@@ -28,7 +28,7 @@ XCL   pre   vss   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=40 $ GBW near 1.3 G
 * Feedback
 * ------------------------------------------------------------------------------
 
-* high range, Rf of 10 units
+* high range, Rf of 9 units, which puts the gain near the middle of its window
 XRF1  in    rf1   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRF2  rf1   rf2   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRF3  rf2   rf3   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
@@ -37,9 +37,8 @@ XRF5  rf4   rf5   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRF6  rf5   rf6   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRF7  rf6   rf7   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRF8  rf7   rf8   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRF9  rf8   rf9   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRF10 rf9   pre   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XCF   pre   in    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=7 $ Rf Cf near 29 ns, damping above 0.75 at ff_hot
+XRF9  rf8   pre   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCF   pre   in    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=7 $ Rf Cf near 26 ns; with the loop, pre fits a damping of 1.2 or more at the CI corners
 
 * clamp across the feedback
 * An anode current above about 10 uA would drive pre into its load and cut the
@@ -72,10 +71,11 @@ XSLP  lowf  low_off pre   vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad
 * ------------------------------------------------------------------------------
 * Pole-zero network
 * ------------------------------------------------------------------------------
-* Rpz is 14 fixed units plus 1, 2, 4 and 8 switched units, 59 to 120 kOhm
-* with the switches at tt in 16 steps near 4.5 %. Cpz with its wiring puts the
-* high range at code 7 at tt, 3 at ss_cold and 12 at ff_hot. A segment is
-* bypassed while its bit is 0.
+* Rpz is 13 fixed units plus 1, 2, 4 and 8 switched units, about 54 to 115
+* kOhm with the switches at tt, in 16 steps of one unit. Cpz with its wiring
+* puts the high range at code 6 at tt, 3 at ss_cold and 11 at ff_hot, which
+* leaves the trim three codes at each end. A segment is bypassed while its
+* bit is 0.
 
 XCPZ  pre   pzo   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=12 $ the drawn pre and pzo add about 0.1 pF beside it
 
@@ -92,8 +92,7 @@ XRP9  rp8   rp9   vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP10 rp9   rp10  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP11 rp10  rp11  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 XRP12 rp11  rp12  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRP13 rp12  rp13  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
-XRP14 rp13  seg0  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
+XRP13 rp12  seg0  vss sky130_fd_pr__res_high_po w=1.41 l=16.7
 
 * The bypass switches are single nfets. At the string's level, near vref,
 * a pfet beside them adds little conduction, and its gate capacitance, once

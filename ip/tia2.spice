@@ -115,8 +115,7 @@ XARP9  a_rp8  a_rp9  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARP10 a_rp9  a_rp10 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARP11 a_rp10 a_rp11 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARP12 a_rp11 a_rp12 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XARP13 a_rp12 a_rp13 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XARP14 a_rp13 a_seg0 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XARP13 a_rp12 a_seg0 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XARS0A a_seg0 a_seg1 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XAS0N  a_seg0 pz0_b  a_seg1 vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XARS1A a_seg1 a_s1a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
@@ -150,8 +149,7 @@ XBRP9  b_rp8  b_rp9  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRP10 b_rp9  b_rp10 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRP11 b_rp10 b_rp11 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRP12 b_rp11 b_rp12 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XBRP13 b_rp12 b_rp13 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XBRP14 b_rp13 b_seg0 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XBRP13 b_rp12 b_seg0 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBRS0A b_seg0 b_seg1 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XBS0N  b_seg0 pz0_b  b_seg1 vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XBRS1A b_seg1 b_s1a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
@@ -185,8 +183,7 @@ XCRP9  c_rp8  c_rp9  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRP10 c_rp9  c_rp10 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRP11 c_rp10 c_rp11 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRP12 c_rp11 c_rp12 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XCRP13 c_rp12 c_rp13 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
-XCRP14 c_rp13 c_seg0 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
+XCRP13 c_rp12 c_seg0 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCRS0A c_seg0 c_seg1 vss           sky130_fd_pr__res_high_po w=1.41 l=16.7
 XCS0N  c_seg0 pz0_b  c_seg1 vss    sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XCRS1A c_seg1 c_s1a  vss           sky130_fd_pr__res_high_po w=1.41 l=16.7

@@ -26,9 +26,9 @@ class Mos:
 
 #                  w      l     nf    m
 INPUT       = Mos(3840,  0.35, 768,  1)     # XM1
-CASCODE     = Mos(480,   0.15, 96,   1)     # XM2
+CASCODE     = Mos(800,   0.25, 160,  1)     # XM2
 LOAD        = Mos(2080,  0.5,  1040, 1)     # XM3
-LOAD_CASC   = Mos(960,   0.35, 192,  1)     # XM4
+LOAD_CASC   = Mos(1280,  0.5,  256,  1)     # XM4
 SWITCH_N    = Mos(16,    0.15, 4,    1)     # XSL, XS*N
 CLAMP       = Mos(20,    0.15, 4,    1)     # XCLP
 SWITCH_P    = Mos(10,    0.35, 2,    1)     # XSLP
@@ -39,9 +39,9 @@ SUPPLY_CAP  = Mos(20,    20,   1,    3)     # XCSW
 RES_W            = 1.41                 # res_high_po unit
 RES_L            = 16.7
 LOAD_RES_UNITS   = 112                  # XR3
-RF_UNITS         = 10                   # XRF*
+RF_UNITS         = 9                    # XRF*
 RL_UNITS         = 13                   # XRL*
-RP_UNITS         = 14                   # XRP*
+RP_UNITS         = 13                   # XRP*
 SEGMENT_UNITS    = (1, 2, 4, 8)         # XRS0* to XRS3*
 SUPPLY_RES_L     = 250.0                # XRSW
 SUPPLY_RES_UNITS = 10
@@ -57,7 +57,7 @@ CPZ_UNITS = 12                          # XCPZ
 INPUT_ROWS     = 8
 CASCODE_ROWS   = 2
 LOAD_ROWS      = 10
-LOAD_CASC_ROWS = 2
+LOAD_CASC_ROWS = 3
 LOAD_RES_ROWS  = 2
 MIM_COLUMNS    = 8
 

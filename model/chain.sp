@@ -85,11 +85,12 @@ alter @iinj[acmag] = 1
 ac dec 20 10k 1g
 wrdata ac_pzo.txt v(out)
 
-* again three codes away, for TIA2's time constants against R2
-if $code_high > 12
-  let code_second = $code_high - 3
-else
+* again three codes away, for TIA2's time constants against R2, below the
+* trimmed code where there is room, because the loop's b2 falls with R2
+if $code_high < 3
   let code_second = $code_high + 3
+else
+  let code_second = $code_high - 3
 end
 set code_second = $&code_second
 set pz_try = $code_second
