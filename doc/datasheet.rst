@@ -77,8 +77,7 @@ The channel's pins are listed below.
    * - low_gain
      - digital in
      - 0 selects the high range, 1 the low range. It may change between hits.
-       A change together with the range's own code can fire the discriminator
-       once (section 8.2).
+       A change can fire the discriminator once (section 8.2).
    * - pz3..pz0
      - digital in
      - Pole-zero code. A larger code gives a larger Rpz.
@@ -474,8 +473,8 @@ on vdd, to be driven from vss to vdd by the chip's logic, and switch near
 half the supply. After a change of the range or of the code, out settles to
 0.1 mV within the time listed below, so a change must not fall within a hit
 or the microsecond ahead of one.
-A change of the code, or of the range with its code, fires the discriminator
-once at tt and ss_cold, so disc_out is to be ignored until out has settled.
+A change of the code, or of the range, can fire the discriminator once, so
+disc_out is to be ignored until out has settled.
 
 8.3 Pole-zero trim
 ------------------
