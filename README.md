@@ -162,14 +162,14 @@ The times below were taken on this machine, 8 cores, on this revision.
 
 | Command | Time |
 |---|---|
-| `make sim` | 2.5 minutes in a clean clone, layout and extraction included |
-| `make test` | 46 minutes in a clean clone, run partly beside other jobs; 30 of the 46 are the straw_fe sign-off run |
-| `make layout`, `make extract` | 18 seconds together |
-| `make model` | 38 seconds |
-| `python3 -m pytest -q tests` | 72 seconds |
+| `make sim` | 47 seconds in a clean clone, layout and extraction included |
+| `make test` | 12 minutes in a clean clone with nothing else running; 8 of the 12 are the straw_fe sign-off run |
+| `make layout`, `make extract` | 6 seconds together |
+| `make model` | 13 seconds |
+| `python3 -m pytest -q tests` | 26 seconds |
 | `make params`, `make plots` | 8 seconds together |
-| `make integration` | 11 minutes, measured while other runs shared the cores |
-| `make linearity` | 12 minutes, almost all the transistor chain |
+| `make integration` | 3.5 minutes, measured beside a straw_fe sign-off run |
+| `make linearity` | 3.5 minutes, almost all the transistor chain |
 | `make poisson` | 2.5 minutes |
 
 The benches need ngspice 45 and the sky130A kit under `PDK_ROOT`, the model needs Icarus Verilog
