@@ -601,10 +601,11 @@ Attempts, each run with the pulse and noise benches at the crossings and at
 the CI corners (`signoff sim`, extracted tia1):
 
 1. Both cascodes longer, the nmos one 800/0.25 um and the pfet one 1280/0.5
-   um, with the bias cell's replica alike: open-loop gain 343 at ff, 1.7 V,
-   85 C and 504 at tt, baseline_high 1.78 and 1.89 mV at ff, 85 C with the
-   passives high (1.7 and 1.9 V), jitter 428.8 ps at ff_hot. Met, with
-   0.11 mV to spare.
+   um, with the bias cell's replica alike: baseline_high 1.78 and 1.89 mV at
+   ff, 85 C with the passives high (1.7 and 1.9 V), jitter 428.8 ps at
+   ff_hot. Met, with 0.11 mV to spare. A scratch copy with the pfet at
+   1370 um had put the open-loop gain at 343 at ff, 1.7 V, 85 C and 504 at
+   tt.
 2. Rf of 9 units on top, which also brought the gain back to the middle of
    its window: baseline_high at most 1.31 mV at every crossing, but the low
    range's trim reached code 1 at ss_cold.
@@ -623,8 +624,9 @@ The model bench's second fit of TIA2, three codes above the trim, then gave
 a negative b2 at ff_hot (code 14), because b2 falls with R2. It is now taken
 three codes below the trim wherever there is room.
 
-Changes of TIA2 alone were tried on attempt 1 and not kept: C2 of 3 units met
-the row with 0.42 mV but took the gain to 612 mV/pC and the trim to code 0,
-and cost 8 to 11 ps of jitter; Cc of 1.5 to 2.5 units, Rz of 0.45 to 0.8 of
-its value and twice the output stage's current each traded the baseline
-against 4 to 16 ps of jitter or moved the low range's trim to code 0.
+Changes of TIA2 alone, on the first channel and on attempt 1, were not kept.
+C2 of 3 units on the first channel met the row with at most 0.42 mV, but took
+the gain to 612 mV/pC and the trim to code 0 and cost 8 to 11 ps of jitter.
+Cc of 1.5 to 2.5 units and Rz of 0.45 to 0.8 of its value each cost 3 to
+16 ps of jitter or moved the low range's trim to code 0 or 1, and twice the
+output stage's current lowered the jitter but raised the baseline to 2.7 mV.

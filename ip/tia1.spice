@@ -74,7 +74,7 @@ XSLP  lowf  low_off pre   vdd_sw sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad
 * Rpz is 13 fixed units plus 1, 2, 4 and 8 switched units, about 54 to 115
 * kOhm with the switches at tt, in 16 steps of one unit. Cpz with its wiring
 * puts the high range at code 6 at tt, 3 at ss_cold and 11 at ff_hot, which
-* leaves the trim three codes at each end. A segment is bypassed while its
+* leaves the trim at least three codes at each end. A segment is bypassed while its
 * bit is 0.
 
 XCPZ  pre   pzo   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=12 $ the drawn pre and pzo add about 0.1 pF beside it
