@@ -454,12 +454,12 @@ corners now, and the table below gives what those runs show.
      - high
      - ff, 85 C, passives high: 2.44 mV of baseline at 1.7 V
      - Longer TIA1 cascodes, Rf of 9 units, 13 fixed Rpz units (failure note 37)
-     - Met, at most 1.18 mV at the crossings
+     - Met, at most 1.18 mV at the crossings. Pulse bench, ``signoff run signoff/crossings.toml``
    * - D7
      - medium
      - A code or range change fires the discriminator once
      - Datasheet sections 3 and 8.2 tell the user
-     - Documented; no bench counts it
+     - Documented; no bench counts it, the figures came from a scratch deck
 
 10. Runs
 ========
@@ -476,6 +476,167 @@ written; where they overlap, sections 7 to 9 and the datasheet supersede them.
 - ``make model`` and ``python3 -m pytest -q tests`` (the model's testbench under both
   simulators, the known-answer cases of section 6)
 - ``make linearity`` and ``make poisson`` on the parameters fitted at tt (section 6, M4)
+
+Each case of this review and what covers it now, on this revision (straw_fe, crossings and
+tia1 stand for ``signoff run signoff/NAME.toml``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 30
+
+   * - ID
+     - Bench and row
+     - Run
+   * - R1
+     - noise bench, row enc
+     - straw_fe, crossings
+   * - R2
+     - noise bench, row jitter (open)
+     - straw_fe, crossings
+   * - R3
+     - pulse bench, rows gain_high and gain_low
+     - straw_fe, crossings
+   * - R4
+     - step bench, row stability_tia1
+     - straw_fe
+   * - R5
+     - train bench, row function_tt; walk bench, row time_walk
+     - straw_fe
+   * - R6
+     - startup bench, row startup
+     - straw_fe
+   * - R7
+     - model bench, row model_agreement
+     - straw_fe
+   * - R8
+     - offset bench, row baseline_spread; pulse bench, baseline rows
+     - straw_fe, crossings
+   * - R9
+     - noise bench, row enc; train bench, row function_tt
+     - straw_fe
+   * - R10
+     - psrr bench, rows psrr_disturbance and psrr_false_trigger
+     - straw_fe, crossings
+   * - R11
+     - noise bench, row jitter (open)
+     - straw_fe
+   * - R12
+     - pulse bench, gain rows; the search's known-answer test
+     - straw_fe; python3 -m pytest -q tests
+   * - R13
+     - offset bench, row offset; step bench, row stability_thbuf
+     - straw_fe
+   * - C1
+     - bias bench, row bias_headroom and the block currents
+     - straw_fe, crossings
+   * - C2
+     - noise bench, row jitter (open)
+     - straw_fe, crossings
+   * - C3
+     - psrr bench
+     - straw_fe, crossings
+   * - C4
+     - psrr bench; loadstep bench, row stability_rail
+     - straw_fe, crossings
+   * - C5
+     - rpz bench, row switch_resistance
+     - straw_fe
+   * - C6
+     - pulse bench, rows trim_span_high and trim_span_low
+     - straw_fe, crossings
+   * - S1
+     - noise bench, rows enc and jitter
+     - straw_fe, crossings
+   * - S2
+     - noise bench, row enc
+     - straw_fe, crossings
+   * - S3
+     - offset bench, row baseline_spread
+     - straw_fe
+   * - S4
+     - step bench, row stability_tia2
+     - straw_fe
+   * - S5
+     - startup bench, rows startup and startup_bypass
+     - straw_fe
+   * - F1
+     - pulse bench, gain rows
+     - straw_fe, crossings
+   * - F2
+     - offset bench, row baseline_spread
+     - straw_fe
+   * - F3
+     - pulse bench, gain rows; pins bench, out and vbl at rest
+     - straw_fe, crossings; make integration
+   * - F4
+     - bias bench, row bias_headroom; bias bench, block currents
+     - straw_fe; make integration
+   * - F5
+     - startup bench, row startup_bypass
+     - straw_fe
+   * - F6
+     - startup bench, row startup
+     - straw_fe
+   * - F7
+     - pins bench, thbuf offset over vth, no row (open)
+     - make integration
+   * - F8
+     - signoff/pending, printed by make test
+     - CI
+   * - M1
+     - model known-answer cases (test_model.py)
+     - python3 -m pytest -q tests
+   * - M2
+     - model bench, t2 and tia2_delay printed
+     - straw_fe
+   * - M3
+     - Poisson scoring cases (test_records.py)
+     - python3 -m pytest -q tests; make poisson
+   * - M4
+     - model records
+     - make linearity, make poisson
+   * - M5
+     - model testbench
+     - make model
+   * - M6
+     - fault tia2_c2_two_units, row model_gain_high
+     - straw_fe (faults)
+   * - D1
+     - pulse bench, gain rows
+     - straw_fe, crossings
+   * - D2
+     - noise bench, row jitter (open)
+     - straw_fe, crossings
+   * - T1
+     - pulse bench, gain rows
+     - straw_fe, crossings
+   * - T2
+     - rpz bench, rows r2_ratio and switch_resistance
+     - straw_fe
+   * - T4
+     - noise bench, row jitter (open)
+     - straw_fe, crossings
+   * - D3
+     - supply_step bench, rows supply_step_pulses (open) and supply_step_settle
+     - straw_fe
+   * - T3
+     - supply_step bench (the filter was not taken)
+     - straw_fe
+   * - D4
+     - overload bench, rows overload_pulses, overload_probe_3pc and overload_probe_10pc (open)
+     - straw_fe
+   * - T5
+     - DRC, LVS and row transimpedance of tia1; overload bench
+     - tia1, straw_fe
+   * - D5
+     - bias bench, row bias_headroom (open at three crossings)
+     - straw_fe, crossings
+   * - D6
+     - pulse bench, rows baseline_high and baseline_low
+     - straw_fe, crossings
+   * - D7
+     - none; datasheet sections 3 and 8.2
+     - none
 
 The design review of section 5 worked on a snapshot taken before the centring, the new TIA2 and
 the start-up changes were final, in its own scratch decks.

@@ -19,7 +19,7 @@ XM2   pre   vcn   casc  vss    sky130_fd_pr__nfet_01v8     w=800  l=0.25 nf=160 
 * degenerated cascoded load
 XR3   vdd_fe lsrc vss          sky130_fd_pr__res_high_po   w=1.41 l=16.7 m=112                                     $ 37 Ohm, 0.15 V at 4.1 mA, load noise near 4kT/Rs
 XM3   ldrn  vpb   lsrc  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=2080 l=0.5  nf=1040 ad=482.6 as=603.2 pd=2746 ps=3494 $ 2 um fingers as in the reference device
-XM4   pre   vcp   ldrn  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=1280 l=0.5  nf=256  ad=185.6 as=371.2 pd=1356.8 ps=2713.6 $ gm ro near 12 at ff and 85 C, where 0.35 um gave 5; wide for a small Vdsat at 1.7 V and 85 C
+XM4   pre   vcp   ldrn  vdd_fe sky130_fd_pr__pfet_01v8_lvt w=1280 l=0.5  nf=256  ad=185.6 as=371.2 pd=1356.8 ps=2713.6 $ gm ro of 11 to 12 at ff and 85 C, where 0.35 um gave 5; wide for a small Vdsat at 1.7 V and 85 C
 
 * compensation at pre
 XCL   pre   vss   sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 m=40 $ GBW near 1.3 GHz, limits the noise bandwidth of the loop
