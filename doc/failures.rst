@@ -630,3 +630,21 @@ the gain to 612 mV/pC and the trim to code 0 and cost 8 to 11 ps of jitter.
 Cc of 1.5 to 2.5 units and Rz of 0.45 to 0.8 of its value each cost 3 to
 16 ps of jitter or moved the low range's trim to code 0 or 1, and twice the
 output stage's current lowered the jitter but raised the baseline to 2.7 mV.
+
+38. Open rows with no attempt yet
+=================================
+
+Two rows in signoff/pending have a measured cause but no recorded attempt:
+
+- bias_headroom at the crossings: 0.064 V at ss, 1.7 V, 85 C, 0.077 V at ss,
+  1.7 V, -20 C and 0.080 V at tt, 1.7 V, 85 C, all with the passives low,
+  against 0.1 V (bias bench, `signoff run signoff/crossings.toml`). The device
+  is XMC2, the cascode of TIA2's sink, whose drain TIA2's own high-Vov diode
+  XMb holds near 0.33 V there. At the CI corners the row reads 0.132 V or
+  more. Widening XMb and XMc together to lower that diode's Vgs is the first
+  try; it has not been run.
+- The stretch row time_walk: 17.8 to 39.6 ns between 30 and 100 fC at 10 mV
+  against the goal of 5 ns (walk bench, `signoff run signoff/straw_fe.toml`).
+  A 30 fC hit peaks near 15 mV, so the threshold sits far up its leading
+  edge; a leading-edge discriminator cannot meet it without a faster rise or
+  a walk correction, and neither has been tried.
