@@ -646,5 +646,5 @@ Two rows in signoff/pending have a measured cause but no recorded attempt:
 - The stretch row time_walk: 17.8 to 39.6 ns between 30 and 100 fC at 10 mV
   against the goal of 5 ns (walk bench, `signoff run signoff/straw_fe.toml`).
   A 30 fC hit peaks near 15 mV, so the threshold sits far up its leading
-  edge; a leading-edge discriminator cannot meet it without a faster rise or
+  edge; a leading-edge discriminator is not expected to meet it without a faster rise or
   a walk correction, and neither has been tried.
